@@ -1,0 +1,34 @@
+# Rigtap: build, tests, benches and sign-off
+CORNER ?= tt
+PYTHON ?= python3
+BLOCK_BENCHES := $(basename $(notdir $(wildcard bench/blocks/*_tb.sp)))
+
+.PHONY: all build test run blocks signoff clean $(BLOCK_BENCHES)
+
+all: build test
+
+# nothing is compiled yet: the Python package is checked for syntax
+build:
+	$(PYTHON) -m compileall -q rigtap tests
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# the main job: the whole circuit through all 32 codes at typical
+run:
+	signoff sim signoff/rigtap.toml function --corner tt
+
+# block benches, one run folder each: make blocks CORNER=ss_cold
+blocks: $(BLOCK_BENCHES)
+
+$(BLOCK_BENCHES):
+	mkdir -p build/blocks/$(CORNER)/$@
+	$(PYTHON) -m rigtap.models $(CORNER) > build/blocks/$(CORNER)/$@/models.spice
+	cd build/blocks/$(CORNER)/$@ && ngspice -b $(CURDIR)/bench/blocks/$@.sp > run.log 2>&1; \
+	  status=$$?; grep -E '^[A-Za-z_][A-Za-z0-9_]* *= *[-+0-9.eE]+' run.log; exit $$status
+
+signoff:
+	signoff run signoff/rigtap.toml
+
+clean:
+	rm -rf build

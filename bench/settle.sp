@@ -1,0 +1,26 @@
+* Rigtap full-scale settling: code 0 -> 31 -> 0 at trim {trim}, within 5 mV
+.param tramp=1u trise=4u tfall=4.5u
+.csparam trise={trise+100p}
+.csparam tfall={tfall+100p}
+.include bench/dut.spice
+
+* all code bits rise at trise and fall at tfall, 200 ps edges
+Vc0 c0_src 0 PWL(0 0 {trise} 0 {trise+200p} {vdd} {tfall} {vdd} {tfall+200p} 0)
+Vc1 c1_src 0 PWL(0 0 {trise} 0 {trise+200p} {vdd} {tfall} {vdd} {tfall+200p} 0)
+Vc2 c2_src 0 PWL(0 0 {trise} 0 {trise+200p} {vdd} {tfall} {vdd} {tfall+200p} 0)
+Vc3 c3_src 0 PWL(0 0 {trise} 0 {trise+200p} {vdd} {tfall} {vdd} {tfall+200p} 0)
+Vc4 c4_src 0 PWL(0 0 {trise} 0 {trise+200p} {vdd} {tfall} {vdd} {tfall+200p} 0)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(out)
+tran 50p 5u 3.5u 50p
+wrdata settle.dat v(out)
+let tend = 5e-6
+echo "rise $&trise" > settle.edges
+echo "fall $&tfall" >> settle.edges
+echo "end $&tend" >> settle.edges
+.endc
+.end

@@ -1,0 +1,15 @@
+* Rigtap top: bias, reference buffer, drawn core, output buffer and its capacitor
+.subckt rigtap vdd vss vref code0 code1 code2 code3 code4 trim0 trim1 trim2 trim3 out
+Xbias vdd vss ib_top ib_ctr ib_out bias
+Xref vdd vss vref trim0 trim1 trim2 trim3 rt rb ctr ib_top ib_ctr refbuf
+Xcore vdd vss rt rb ctr code0 code1 code2 code3 code4 dacin core
+Xbuf vdd vss dacin out out ib_out outbuf
+Xcout out vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF: holds the VCO control against kickback and filters string noise
+
+* wire estimates until the core is drawn
+Cw_dacin dacin vss 10f $ wire estimate: tree output to buffer input, ~50 um of met2
+Cw_rt rt vss 20f $ wire estimate: reference buffer to string top, ~100 um
+Cw_rb rb vss 20f $ wire estimate: reference buffer to string bottom, ~100 um
+Cw_ctr ctr vss 20f $ wire estimate: string centre to servo input, ~100 um
+Cw_out out vss 30f $ wire estimate: buffer output to capacitor and pin
+.ends rigtap

@@ -1,0 +1,1 @@
+"""Rigtap measurement, trim and bench post-processing code."""

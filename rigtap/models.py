@@ -1,0 +1,47 @@
+"""Model header for the block benches at one of Rigtap's corners.
+
+Prints the SKY130 continuous-model includes for a corner of the locked
+specification, with its temperature and supply, on standard output.
+"""
+
+import os
+import sys
+
+CORNERS = {
+    "tt": ("tt", 1.8, 27, "nom", "res_typical__cap_typical"),
+    "ss_cold": ("ss", 1.62, -20, "high", "res_high__cap_high"),
+    "ss_hot": ("ss", 1.62, 85, "high", "res_high__cap_high"),
+    "ff_cold": ("ff", 1.98, -20, "low", "res_low__cap_low"),
+    "ff_hot": ("ff", 1.98, 85, "low", "res_low__cap_low"),
+}
+
+MODELS = ["models_global", "models_fet", "models_bjt", "models_diodes", "models_resistors", "models_capacitors"]
+
+
+def header(corner, pdk_root):
+    process, vdd, temp, rescap, rescap_file = CORNERS[corner]
+    combined = f"{pdk_root}/sky130A/libs.tech/combined"
+    lines = [f"* SKY130 models at {corner}: {process}, {vdd} V, {temp} C, res and cap {rescap}"]
+    lines += [f".param {name}=0" for name in ("MC_MM_SWITCH", "MC_PR_SWITCH")]
+    lines += [f".param {name}=1" for name in ("corner_factor", "process_mc_factor", "mismatch_factor")]
+    lines += [f".include {combined}/continuous/parameters_{kind}_{value}.spice"
+              for kind, value in (("fet", process), ("res", rescap), ("cap", rescap))]
+    lines += [f".include {combined}/continuous/{name}.spice" for name in MODELS]
+    lines += [f".include {combined}/corners/{process}.spice",
+              f".include {combined}/corners/{process}/specialized_cells.spice",
+              f".include {combined}/rescap/{rescap_file}.spice",
+              f".include {combined}/rescap/{rescap_file}__lin.spice",
+              f".temp {temp}", f".param vdd={vdd}"]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in CORNERS:
+        raise SystemExit(f"usage: python3 -m rigtap.models {'|'.join(CORNERS)}")
+    if "PDK_ROOT" not in os.environ:
+        raise SystemExit("PDK_ROOT is not set")
+    sys.stdout.write(header(argv[1], os.environ["PDK_ROOT"]))
+
+
+if __name__ == "__main__":
+    main(sys.argv)

@@ -1,0 +1,122 @@
+"""Figures from the files that a bench deck wrote in its run folder.
+
+Run by signoff after each deck (`post`), from the project's root, with
+SIGNOFF_DIR set; prints "name = number" lines. Any missing or garbled
+file raises, so the run fails.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import linearity, loop, settle, transfer
+from .spiceio import read_wrdata
+
+TOLERANCE = 5e-3
+
+
+def run_dir():
+    return Path(os.environ["SIGNOFF_DIR"]) if "SIGNOFF_DIR" in os.environ else Path(".")
+
+
+def edges(path):
+    """Times written by a deck with `echo` into a two-column file: name value."""
+    result = {}
+    for line in Path(path).read_text().split("\n"):
+        if line.strip():
+            name, value = line.split()
+            result[name] = float(value)
+    return result
+
+
+def settle_figures(folder):
+    """rise_ns and fall_ns of the code 0 -> 31 -> 0 steps."""
+    wave = read_wrdata(folder / "settle.dat", ["v(out)"], min_rows=100)
+    times = edges(folder / "settle.edges")
+    rise = settle.settling_time(wave["time"], wave["v(out)"], times["rise"], TOLERANCE, times["fall"])
+    fall = settle.settling_time(wave["time"], wave["v(out)"], times["fall"], TOLERANCE, times["end"])
+    return {"rise_ns": rise * 1e9, "fall_ns": fall * 1e9}
+
+
+def startup_figures(folder):
+    """ready_us: from the supply reaching its value to the output within 5 mV for good."""
+    wave = read_wrdata(folder / "startup.dat", ["v(out)"], min_rows=100)
+    times = edges(folder / "startup.edges")
+    ready = settle.settling_time(wave["time"], wave["v(out)"], times["ramp"], TOLERANCE, times["end"])
+    return {"ready_us": ready * 1e6}
+
+
+def linearity_figures(folder):
+    table = read_wrdata(folder / "levels.dat", ["v(out)"], min_rows=transfer.CODES)
+    levels = table["v(out)"]
+    if levels.size != transfer.CODES:
+        raise ValueError(f"{levels.size} levels, expected {transfer.CODES}")
+    dnl, inl = linearity.dnl_inl(levels)
+    dnl_max, dnl_min = linearity.extremes(dnl)
+    inl_max, inl_min = linearity.extremes(inl)
+    return {
+        "dnl_max_lsb": dnl_max, "dnl_min_lsb": dnl_min,
+        "inl_max_lsb": inl_max, "inl_min_lsb": inl_min,
+        "span_mv": (levels[-1] - levels[0]) * 1e3,
+    }
+
+
+def sample_levels(time, value, slot, first, count):
+    """Value at the end of each of `count` slots of length `slot` from `first`."""
+    ends = first + slot * (np.arange(count) + 1) - 1e-12
+    if ends[-1] > time[-1]:
+        raise ValueError("record ends before the last slot")
+    return np.interp(ends, time, value)
+
+
+def function_figures(folder):
+    wave = read_wrdata(folder / "function.dat", ["v(out)"], min_rows=1000)
+    times = edges(folder / "function.edges")
+    levels = sample_levels(wave["time"], wave["v(out)"], times["slot"], times["first"], transfer.CODES)
+    worst, code = transfer.worst_error_lsb(levels, int(times["trim"]))
+    return {"err_lsb": worst, "worst_code": code}
+
+
+def loop_figures(folder, names):
+    """pm_deg (worst) and each probe's own phase margin and unity-gain frequency."""
+    result = {}
+    for name in names:
+        run1 = read_wrdata(folder / f"{name}_v.dat", ["v(a)", "v(b)"], complex_names=("v(a)", "v(b)"), min_rows=20)
+        run2 = read_wrdata(folder / f"{name}_i.dat", ["i(b)"], complex_names=("i(b)",), min_rows=20)
+        if not np.array_equal(run1["frequency"], run2["frequency"]):
+            raise ValueError(f"{name}: the two runs have different frequencies")
+        gain = loop.middlebrook(run1["v(a)"], run1["v(b)"], run2["i(b)"])
+        margin, ugf = loop.phase_margin(run1["frequency"], gain)
+        result[f"{name}_pm_deg"] = margin
+        result[f"{name}_ugf_mhz"] = ugf / 1e6
+    return result
+
+
+def main(argv):
+    if len(argv) < 2:
+        raise SystemExit("usage: python3 -m rigtap.post settle|startup|linearity|function|loop [--worst] NAME...")
+    folder = run_dir()
+    kind = argv[1]
+    if kind == "settle":
+        figures = settle_figures(folder)
+    elif kind == "startup":
+        figures = startup_figures(folder)
+    elif kind == "linearity":
+        figures = linearity_figures(folder)
+    elif kind == "function":
+        figures = function_figures(folder)
+    elif kind == "loop":
+        names = [name for name in argv[2:] if name != "--worst"]
+        figures = loop_figures(folder, names)
+        if "--worst" in argv:
+            figures["pm_deg"] = min(figures[f"{name}_pm_deg"] for name in names)
+    else:
+        raise SystemExit(f"unknown bench kind {kind}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)

@@ -1,0 +1,102 @@
+"""Span trim bench, one die at a time, as the tester trims it.
+
+Run by signoff once for each corner and mismatch sample. The die is trimmed
+once at 1.8 V and 27 C (the tester) at the corner's process with the sample's
+mismatch: V(0) and V(31) at all 16 trim codes, and the trim procedure picks a
+code for each target span. The span with that code is then read at the
+corner's supply and temperature. The error of a code picked at the corner
+itself, and the error at trim code 8 before any trim, are printed too.
+"""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+from . import trim
+from .spiceio import read_wrdata
+
+TARGETS_MV = (360, 400, 440)
+UNTRIMMED_CODE = 8
+TOLERANCE = 0.02
+TESTER_VDD = 1.8
+TESTER_TEMP = 27
+
+DECK = """* Rigtap span at {what}: V(0) and V(31) at all 16 trim codes
+.include {header}
+.include {netlist}
+.param tramp=1u trim=0
+.include bench/dut.spice
+{conditions}
+* code 0 or 31 from sel
+Vsel sel 0 0
+Bc0 c0_src 0 V = v(vdd) * (v(sel) > 15.5 ? 1 : 0)
+Bc1 c1_src 0 V = v(vdd) * (v(sel) > 15.5 ? 1 : 0)
+Bc2 c2_src 0 V = v(vdd) * (v(sel) > 15.5 ? 1 : 0)
+Bc3 c3_src 0 V = v(vdd) * (v(sel) > 15.5 ? 1 : 0)
+Bc4 c4_src 0 V = v(vdd) * (v(sel) > 15.5 ? 1 : 0)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(out)
+dc vsel 0 31 31 vtrimsel 0 15 1
+wrdata {data} v(out)
+.endc
+.end
+"""
+
+
+def readings(folder, what, conditions):
+    """{trim: (V(0), V(31))} from one ngspice run."""
+    deck = folder / f"span_{what}.sp"
+    data = folder / f"span_{what}.dat"
+    log = folder / f"span_{what}.log"
+    deck.write_text(DECK.format(
+        what=what, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
+        conditions=conditions, data=data))
+    with open(log, "w") as out:
+        result = subprocess.run(["ngspice", "-b", str(deck)], stdout=out, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise RuntimeError(f"ngspice failed on {deck}, see {log}")
+    if any(line.startswith("Error") for line in log.read_text().splitlines()):
+        raise RuntimeError(f"ngspice reported an error on {deck}, see {log}")
+    levels = read_wrdata(data, ["v(out)"], min_rows=32)["v(out)"]
+    if levels.size != 32:
+        raise RuntimeError(f"{data}: {levels.size} levels, expected 32")
+    return {code: (levels[2 * code], levels[2 * code + 1]) for code in range(16)}
+
+
+def figures(tester, corner):
+    """Error figures in percent, and the list of targets missed at the corner."""
+    result = {}
+    missed = []
+    corner_spans = trim.measured_spans(corner)
+    for target_mv in TARGETS_MV:
+        target = target_mv * 1e-3
+        code, _, _ = trim.pick_trim(tester, target)
+        error = (corner_spans[code] - target) / target
+        result[f"err_{target_mv}_pct"] = 100 * error
+        result[f"code_{target_mv}"] = code
+        _, _, retrimmed = trim.pick_trim(corner, target)
+        result[f"retrim_{target_mv}_pct"] = 100 * retrimmed
+        result[f"raw_{target_mv}_pct"] = 100 * (corner_spans[UNTRIMMED_CODE] - target) / target
+        if abs(error) > TOLERANCE:
+            missed.append((target_mv, code, error))
+    return result, missed
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    tester = readings(folder, "tester", f".param vdd={TESTER_VDD}\n.temp {TESTER_TEMP}\n")
+    corner = readings(folder, "corner", "")
+    result, missed = figures(tester, corner)
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    for target_mv, code, error in missed:
+        print(f"missed target {target_mv} mV with trim code {code}: {100 * error:+.2f} %")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

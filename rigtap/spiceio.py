@@ -1,0 +1,84 @@
+"""Reading ngspice output written with wrdata (wr_singlescale and wr_vecnames set)."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+
+class SpiceOutputError(ValueError):
+    """Output that is missing, truncated or garbled."""
+
+
+def read_wrdata(path, names, complex_names=(), min_rows=1):
+    """Read a wrdata table and return {scale name: array, name: array}.
+
+    `names` are the vectors written after the scale, in order. A vector in
+    `complex_names` takes two columns (real, imaginary) and comes back complex.
+    Any difference from that layout, a short row, a non-number or a NaN raises.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceOutputError(f"{path}: no such file")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if not lines:
+        raise SpiceOutputError(f"{path}: empty")
+
+    header = lines[0]
+    expected = []
+    for name in names:
+        expected += [name, name] if name in complex_names else [name]
+    if [h.lower() for h in header[1:]] != [e.lower() for e in expected]:
+        raise SpiceOutputError(f"{path}: header {header[1:]} is not {expected}")
+
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(header):
+            raise SpiceOutputError(f"{path}:{number}: {len(fields)} fields, expected {len(header)}")
+        try:
+            values = [float(f) for f in fields]
+        except ValueError as error:
+            raise SpiceOutputError(f"{path}:{number}: {error}") from None
+        if not all(math.isfinite(v) for v in values):
+            raise SpiceOutputError(f"{path}:{number}: not a finite number")
+        rows.append(values)
+    if len(rows) < min_rows:
+        raise SpiceOutputError(f"{path}: {len(rows)} rows, expected at least {min_rows}")
+
+    table = np.array(rows)
+    result = {header[0].lower(): table[:, 0]}
+    column = 1
+    for name in names:
+        if name in complex_names:
+            result[name] = table[:, column] + 1j * table[:, column + 1]
+            column += 2
+        else:
+            result[name] = table[:, column]
+            column += 1
+    return result
+
+
+def read_figures(text):
+    """Return the "name = number" lines of an ngspice log as a dict.
+
+    A name printed twice with different values, or a value that is not a
+    finite number, raises.
+    """
+    figures = {}
+    for line in text.splitlines():
+        parts = line.split("=")
+        if len(parts) != 2:
+            continue
+        name, value = parts[0].strip(), parts[1].strip()
+        if not name.isidentifier():
+            continue
+        try:
+            number = float(value.split()[0]) if value else math.nan
+        except ValueError:
+            continue
+        if not math.isfinite(number):
+            raise SpiceOutputError(f"{name} = {value}: not a finite number")
+        if name in figures and figures[name] != number:
+            raise SpiceOutputError(f"{name} printed twice with different values")
+        figures[name] = number
+    return figures

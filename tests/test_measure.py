@@ -1,0 +1,236 @@
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from rigtap import linearity, loop, post, settle, transfer, trim
+from rigtap.spiceio import SpiceOutputError, read_figures, read_wrdata
+
+CASES = Path(__file__).parent / "cases"
+
+
+# settling time
+
+@pytest.mark.parametrize("direction", [1, -1])
+def test_exponential_settles_at_tau_ln_ratio(direction):
+    tau, step, tol, t_edge = 8e-9, 0.47, 5e-3, 100e-9
+    time = np.linspace(0, 600e-9, 60001)
+    value = 0.9 + direction * step * np.where(time < t_edge, 0.0, 1 - np.exp(-(time - t_edge) / tau))
+    expected = tau * math.log(step / tol)
+    measured = settle.settling_time(time, value, t_edge, tol)
+    assert measured == pytest.approx(expected, rel=2e-3)
+
+
+def test_settling_counts_from_the_edge_not_from_zero():
+    time = np.linspace(0, 1e-6, 10001)
+    value = np.where(time < 0.5e-6, 0.0, 1 - np.exp(-(time - 0.5e-6) / 10e-9))
+    assert settle.settling_time(time, value, 0.5e-6, 5e-3) == pytest.approx(10e-9 * math.log(200), rel=2e-3)
+
+
+def test_unsettled_record_raises():
+    time = np.linspace(0, 100e-9, 1001)
+    value = 1 - np.exp(-time / 50e-9)
+    with pytest.raises(ValueError):
+        settle.settling_time(time, value, 0.0, 5e-3, 90e-9)
+
+
+# linearity
+
+def test_known_staircase():
+    levels = 0.7 + 1e-3 * np.arange(32)
+    levels[10] += 0.3e-3
+    levels[20] -= 0.2e-3
+    dnl, inl = linearity.dnl_inl(levels)
+    assert dnl[9] == pytest.approx(0.3)
+    assert dnl[10] == pytest.approx(-0.3)
+    assert dnl[19] == pytest.approx(-0.2)
+    assert inl[10] == pytest.approx(0.3)
+    assert inl[20] == pytest.approx(-0.2)
+    assert linearity.extremes(dnl) == pytest.approx((0.3, -0.3))
+    assert linearity.extremes(inl) == pytest.approx((0.3, -0.2))
+
+
+def test_bowed_curve_against_endpoints():
+    codes = np.arange(32)
+    levels = 1e-3 * codes + 0.5e-3 * (codes * (31 - codes)) / (15.5 * 15.5)
+    _, inl = linearity.dnl_inl(levels)
+    assert inl[0] == pytest.approx(0) and inl[31] == pytest.approx(0)
+    assert max(inl) == pytest.approx(0.5 * (15 * 16) / (15.5 * 15.5), rel=1e-6)
+
+
+@pytest.mark.parametrize("values", [[0.1, -0.4, 0.25], [0.25, -0.4, 0.1]])
+def test_extremes_in_both_orders(values):
+    assert linearity.extremes(values) == (0.25, -0.4)
+
+
+# transfer function
+
+def test_transfer_ends():
+    assert transfer.level(0, 15) == pytest.approx(0.665)
+    assert transfer.level(31, 15) == pytest.approx(1.135)
+    assert transfer.span(0) == pytest.approx(0.330)
+
+
+@pytest.mark.parametrize("worst_code", [0, 31])
+def test_worst_error_in_both_orders(worst_code):
+    levels = [transfer.level(code, 8) for code in range(32)]
+    lsb = transfer.span(8) / 31
+    levels[worst_code] += 0.7 * lsb
+    levels[31 - worst_code] -= 0.4 * lsb
+    error, code = transfer.worst_error_lsb(levels, 8)
+    assert code == worst_code
+    assert error == pytest.approx(0.7)
+
+
+# trim picker
+
+def trim_case(case):
+    readings = {}
+    for code in range(16):
+        span = case["start"] + code * case["step"]
+        readings[code] = (case["offset"], case["offset"] + span)
+    return readings
+
+
+def load_cases():
+    data = json.loads((CASES / "trim_cases.json").read_text())
+    return data["tolerance"], data["cases"]
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_picker_on_cases(reverse):
+    _, cases = load_cases()
+    for case in cases:
+        readings = trim_case(case)
+        if reverse:
+            readings = dict(reversed(list(readings.items())))
+        code, _, _ = trim.pick_trim(readings, case["target"])
+        assert code == case["expect"], case["name"]
+
+
+def test_picker_with_swapped_low_and_high_readings_gives_negative_span():
+    readings = {0: (1.1, 0.7), 1: (0.7, 1.1)}
+    assert trim.pick_trim(readings, 0.4)[0] == 1
+
+
+def test_trim_misses_are_listed():
+    tolerance, cases = load_cases()
+    listed = trim.misses([(c["name"], trim_case(c), c["target"]) for c in cases], tolerance)
+    print("trim cases that miss their target:")
+    for name, code, error in listed:
+        print(f"  {name}: code {code}, error {100 * error:+.2f} %")
+    assert [name for name, _, _ in listed] == ["die 10 % low, 440 mV: out of reach"]
+
+
+# loop gain
+
+def test_middlebrook_recovers_a_loaded_loop():
+    # amplifier gain 1000, output resistance 2k into an input resistance 1k: T = 1000/3
+    vb = 1 / 1003
+    va = -1002 / 1003
+    ib = 1 / 501.5
+    assert loop.middlebrook(va, vb, ib) == pytest.approx(1000 / 3)
+
+
+def test_phase_margin_of_two_pole_loop():
+    frequency = np.logspace(2, 10, 1601)
+    s = 2j * np.pi * frequency
+    p1, p2 = 2 * np.pi * 1e3, 2 * np.pi * 20e6
+    gain = 1e4 / ((1 + s / p1) * (1 + s / p2))
+    margin, ugf = loop.phase_margin(frequency, gain)
+    # closed form: unity crossing of the two-pole loop
+    w = np.sqrt((-(p1**2 + p2**2) + np.sqrt((p1**2 + p2**2) ** 2 + 4 * (1e8 - 1) * p1**2 * p2**2)) / 2)
+    assert ugf == pytest.approx(w / (2 * np.pi), rel=1e-3)
+    assert margin == pytest.approx(180 - np.degrees(np.arctan(w / p1) + np.arctan(w / p2)), abs=0.05)
+
+
+def test_phase_margin_needs_a_crossing():
+    frequency = np.logspace(2, 4, 10)
+    with pytest.raises(ValueError):
+        loop.phase_margin(frequency, np.full(10, 100.0 + 0j))
+
+
+# reading ngspice output
+
+def write(tmp_path, text):
+    path = tmp_path / "out.dat"
+    path.write_text(text)
+    return path
+
+
+GOOD = " time v(out)\n 0.0e+00 9.0e-01\n 1.0e-09 9.1e-01\n 2.0e-09 9.2e-01\n"
+
+
+def test_reads_good_table(tmp_path):
+    table = read_wrdata(write(tmp_path, GOOD), ["v(out)"])
+    assert list(table["v(out)"]) == [0.9, 0.91, 0.92]
+
+
+@pytest.mark.parametrize("text", [
+    GOOD[:-8] + "\n",                                # truncated last row
+    GOOD.replace("9.1e-01", "9.1e-O1"),              # garbled number
+    GOOD.replace("v(out)", "v(dacin)"),              # wrong vector
+    GOOD.replace("9.2e-01", "nan"),                  # not a number
+    "",                                              # empty
+])
+def test_bad_tables_fail(tmp_path, text):
+    with pytest.raises(SpiceOutputError):
+        read_wrdata(write(tmp_path, text), ["v(out)"])
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(SpiceOutputError):
+        read_wrdata(tmp_path / "none.dat", ["v(out)"])
+
+
+def test_short_table_fails(tmp_path):
+    with pytest.raises(SpiceOutputError):
+        read_wrdata(write(tmp_path, GOOD), ["v(out)"], min_rows=32)
+
+
+def test_complex_columns(tmp_path):
+    path = write(tmp_path, " frequency v(a) v(a)\n 1e3 1.0 -2.0\n")
+    assert read_wrdata(path, ["v(a)"], complex_names=("v(a)",))["v(a)"][0] == 1 - 2j
+
+
+def test_figures_from_log():
+    assert read_figures("rise_ns = 42.5\nnoise\nfall_ns = 40\n") == {"rise_ns": 42.5, "fall_ns": 40.0}
+    with pytest.raises(SpiceOutputError):
+        read_figures("rise_ns = nan\n")
+
+
+# bench post-processing on made-up run folders
+
+def test_settle_post(tmp_path):
+    tau = 10e-9
+    time = np.linspace(0, 2e-6, 20001)
+    rise, fall = 1.0e-6, 1.5e-6
+    up = np.where(time < rise, 0.0, 1 - np.exp(-(time - rise) / tau))
+    down = np.where(time < fall, 0.0, 1 - np.exp(-(time - fall) / (2 * tau)))
+    value = 0.665 + 0.47 * (up - down)
+    lines = [" time v(out)"] + [f" {t:.9e} {v:.9e}" for t, v in zip(time, value)]
+    (tmp_path / "settle.dat").write_text("\n".join(lines) + "\n")
+    (tmp_path / "settle.edges").write_text(f"rise {rise}\nfall {fall}\nend {2e-6}\n")
+    figures = post.settle_figures(tmp_path)
+    assert figures["rise_ns"] == pytest.approx(tau * math.log(0.47 / 5e-3) * 1e9, rel=5e-3)
+    assert figures["fall_ns"] == pytest.approx(2 * tau * math.log(0.47 / 5e-3) * 1e9, rel=5e-3)
+
+
+def test_function_post_finds_worst_code(tmp_path):
+    slot, first = 250e-9, 1e-6
+    levels = [transfer.level(code, 8) for code in range(32)]
+    levels[5] += 0.6 * transfer.span(8) / 31
+    time = [0.0]
+    value = [levels[0]]
+    for code, level in enumerate(levels):
+        time += [first + code * slot + 1e-12, first + (code + 1) * slot]
+        value += [level, level]
+    lines = [" time v(out)"] + [f" {t:.12e} {v:.9e}" for t, v in zip(time, value)]
+    lines += [f" {first + 32 * slot + k * 1e-9:.12e} {levels[-1]:.9e}" for k in range(1, 1000)]
+    (tmp_path / "function.dat").write_text("\n".join(lines) + "\n")
+    (tmp_path / "function.edges").write_text(f"slot {slot}\nfirst {first}\ntrim 8\n")
+    figures = post.function_figures(tmp_path)
+    assert figures["worst_code"] == 5
+    assert figures["err_lsb"] == pytest.approx(0.6, rel=1e-3)
