@@ -1,0 +1,117 @@
+Rigtap core alone: all 32 codes DC and full-scale code steps, ends at 0.665 V and 1.150 V
+.include models.spice
+.include ../../netlist/string.spice
+.include ../../netlist/taptree.spice
+.include ../../netlist/core.spice
+
+.param vtop=1.150 vbot=0.665 rsrc=200 tr=200p
+.param b0=0 b1=0 b2=0 b3=0 b4=0 tstep=1
+
+* force: ends held like the reference buffer, source resistance plus 5 pF reservoir
+vsup vdd 0 {vdd}
+vrt rts 0 {vtop}
+vrb rbs 0 {vbot}
+rrt rts rt {rsrc}
+rrb rbs rb {rsrc}
+xcrt rt 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcrb rb 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
+* codes through 1 kOhm; tstep=1 gives 0 -> 31 at 10 ns and 31 -> 0 at 110 ns
+vc0 p0 0 pwl(0 {b0*vdd} 10n {b0*vdd} {10n+tr} {tstep*vdd} 110n {tstep*vdd} {110n+tr} {b0*vdd})
+vc1 p1 0 pwl(0 {b1*vdd} 10n {b1*vdd} {10n+tr} {tstep*vdd} 110n {tstep*vdd} {110n+tr} {b1*vdd})
+vc2 p2 0 pwl(0 {b2*vdd} 10n {b2*vdd} {10n+tr} {tstep*vdd} 110n {tstep*vdd} {110n+tr} {b2*vdd})
+vc3 p3 0 pwl(0 {b3*vdd} 10n {b3*vdd} {10n+tr} {tstep*vdd} 110n {tstep*vdd} {110n+tr} {b3*vdd})
+vc4 p4 0 pwl(0 {b4*vdd} 10n {b4*vdd} {10n+tr} {tstep*vdd} 110n {tstep*vdd} {110n+tr} {b4*vdd})
+rc0 p0 code0 1k
+rc1 p1 code1 1k
+rc2 p2 code2 1k
+rc3 p3 code3 1k
+rc4 p4 code4 1k
+
+* DUT
+xdut vdd 0 rt rb ctr code0 code1 code2 code3 code4 dacin core
+
+* output buffer input stand-in, about 60 fF
+xcin dacin 0 sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+
+.control
+set num_threads=1
+save v(dacin) v(rt) v(rb) v(ctr)
+
+* all 32 codes, DC
+alterparam tstep = 0
+let errmax = 0
+let k = 0
+while k < 32
+  let c0 = k - 2*floor(k/2)
+  let c1 = floor(k/2) - 2*floor(k/4)
+  let c2 = floor(k/4) - 2*floor(k/8)
+  let c3 = floor(k/8) - 2*floor(k/16)
+  let c4 = floor(k/16)
+  alterparam b0 = $&c0
+  alterparam b1 = $&c1
+  alterparam b2 = $&c2
+  alterparam b3 = $&c3
+  alterparam b4 = $&c4
+  reset
+  op
+  let ideal = v(rb) + (k/32)*(v(rt) - v(rb))
+  let err = abs(v(dacin) - ideal)
+  if err > errmax
+    let errmax = err
+  end
+  let k = k + 1
+end
+* one LSB is 485 mV / 32 = 15.16 mV
+let errlsb = errmax/0.01515625
+echo "dc_err_max_lsb = $&errlsb"
+destroy all
+
+* full-scale steps
+alterparam b0 = 0
+alterparam b1 = 0
+alterparam b2 = 0
+alterparam b3 = 0
+alterparam b4 = 0
+alterparam tstep = 1
+reset
+tran 10p 210n 0 20p
+meas tran vhi find v(dacin) at=108n
+meas tran vlo find v(dacin) at=208n
+let e = abs(v(dacin) - vhi)
+let tr_last = 10n
+let e2 = abs(v(dacin) - vlo)
+let tf_last = 110n
+let t = time
+let n = length(t)
+let i = 0
+while i < n
+  if t[i] > 10n
+    if t[i] < 109n
+      if e[i] > 0.001
+        let tr_last = t[i]
+      end
+    end
+  end
+  if t[i] > 110n
+    if e2[i] > 0.001
+      let tf_last = t[i]
+    end
+  end
+  let i = i + 1
+end
+echo "v31 = $&vhi"
+echo "v0 = $&vlo"
+let rise_ns = (tr_last - 10n)*1e9
+let fall_ns = (tf_last - 110n)*1e9
+let worst = rise_ns
+if fall_ns > worst
+  let worst = fall_ns
+end
+echo "settle_rise_ns = $&rise_ns"
+echo "settle_fall_ns = $&fall_ns"
+echo "settle_ns = $&worst"
+meas tran rb_kick max v(rb) from=110n to=140n
+meas tran rt_dip min v(rt) from=10n to=40n
+.endc
+.end
