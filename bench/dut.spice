@@ -1,11 +1,13 @@
 * Rigtap on a whole-circuit bench: supply ramp, pins through 1 kOhm, VCO port
-* Each deck sets tramp and trim and drives c0_src..c4_src.
+* Each deck sets vstart, tramp and trim and drives c0_src..c4_src. A deck with
+* vstart = 0 ramps the supply from zero; one with vstart = vdd starts from the
+* operating point at full supply.
 .include netlist/refbuf.spice
 .include netlist/core.spice
 .include netlist/rigtap.spice
 
-* supply: ramps in transient, DC value for operating points
-Vdd vdd 0 DC {vdd} PWL(0 0 {tramp} {vdd})
+* supply
+Vdd vdd 0 PWL(0 {vstart} {tramp} {vdd})
 
 * reference 0.9 V through 1 kOhm (AC source for .noise)
 Vref vref_src 0 DC 0.9 AC 1

@@ -1,5 +1,5 @@
 * Rigtap main function: all 32 codes, 250 ns each, trim 8, counted up from code 0
-.param tramp=1u trim=8 slot=250n first=3u
+.param vstart={vdd} tramp=1n trim=8 slot=250n first=0.5u
 .csparam slot={slot}
 .csparam first={first}
 .csparam trim={trim}
@@ -17,7 +17,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(out)
-tran 100p 11.2u 2.5u
+tran 1n 8.6u 0.4u
 wrdata function.dat v(out)
 echo "slot $&slot" > function.edges
 echo "first $&first" >> function.edges

@@ -1,5 +1,5 @@
 * Rigtap static linearity: DC level of all 32 codes at trim {trim}
-.param tramp=1u
+.param vstart={vdd} tramp=1n
 .include bench/dut.spice
 
 * code = v(sel), swept 0..31; each bit from the integer code

@@ -3,7 +3,6 @@
 * to the side b that leads back to its input, and a current source into a).
 * Keep in step with the rigtap and refbuf netlists.
 .include netlist/core.spice
-.param tramp=1u
 
 * supply, reference and pins as on every whole-circuit bench
 Vdd vdd 0 {vdd}

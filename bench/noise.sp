@@ -1,5 +1,5 @@
-* Rigtap output noise at code 16, trim 8, from .noise
-.param tramp=1u trim=8
+* Rigtap output noise at 1 MHz, code 16, trim 8, from .noise
+.param vstart={vdd} tramp=1n trim=8
 .include bench/dut.spice
 
 * code 16
@@ -14,10 +14,9 @@ set num_threads=1
 op
 let vout = v(out)
 echo "vout_v = $&vout"
-noise v(out) vref dec 20 1k 100meg 1
+noise v(out) vref lin 1 1meg 1meg 1
 setplot noise1
-meas noise vn find onoise_spectrum at=1e6
-let vn_nv = vn * 1e9
-echo "vn_1mhz_nv = $&vn_nv"
+set filetype=ascii
+write noise.raw all
 .endc
 .end

@@ -1,7 +1,8 @@
 * Rigtap full-scale settling: code 0 -> 31 -> 0 at trim {trim}, within 5 mV
-.param tramp=1u trise=4u tfall=4.5u
+.param vstart={vdd} tramp=1n trise=0.3u tfall=0.8u
 .csparam trise={trise+100p}
 .csparam tfall={tfall+100p}
+.csparam trim={trim}
 .include bench/dut.spice
 
 * all code bits rise at trise and fall at tfall, 200 ps edges
@@ -16,11 +17,12 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(out)
-tran 50p 5u 3.5u 50p
+tran 0.2n 1.3u
 wrdata settle.dat v(out)
-let tend = 5e-6
+let tend = 1.3e-6
 echo "rise $&trise" > settle.edges
 echo "fall $&tfall" >> settle.edges
 echo "end $&tend" >> settle.edges
+echo "trim $&trim" >> settle.edges
 .endc
 .end

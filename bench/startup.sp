@@ -1,5 +1,5 @@
 * Rigtap start-up: supply 0 -> vdd in 10 us at code 16, trim 8; output within 5 mV
-.param tramp=10u trim=8
+.param vstart=0 tramp=10u trim=8
 .csparam tramp={tramp}
 .include bench/dut.spice
 
@@ -8,7 +8,7 @@ Vc0 c0_src 0 0
 Vc1 c1_src 0 0
 Vc2 c2_src 0 0
 Vc3 c3_src 0 0
-Vc4 c4_src 0 DC {vdd} PWL(0 0 {tramp} {vdd})
+Vc4 c4_src 0 PWL(0 0 {tramp} {vdd})
 
 .control
 set num_threads=1

@@ -5,6 +5,7 @@ SIGNOFF_DIR set; prints "name = number" lines. Any missing or garbled
 file raises, so the run fails.
 """
 
+import math
 import os
 import sys
 from pathlib import Path
@@ -12,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from . import linearity, loop, settle, transfer
-from .spiceio import read_wrdata
+from .spiceio import read_ascii_raw, read_wrdata
 
 TOLERANCE = 5e-3
 
@@ -35,6 +36,10 @@ def settle_figures(folder):
     """rise_ns and fall_ns of the code 0 -> 31 -> 0 steps."""
     wave = read_wrdata(folder / "settle.dat", ["v(out)"], min_rows=100)
     times = edges(folder / "settle.edges")
+    step = np.interp(times["fall"], wave["time"], wave["v(out)"]) - np.interp(times["rise"], wave["time"], wave["v(out)"])
+    expected = transfer.span(int(times["trim"]))
+    if abs(step / expected - 1) > 0.1:
+        raise ValueError(f"the output stepped {step * 1e3:.1f} mV, expected {expected * 1e3:.1f} mV")
     rise = settle.settling_time(wave["time"], wave["v(out)"], times["rise"], TOLERANCE, times["fall"])
     fall = settle.settling_time(wave["time"], wave["v(out)"], times["fall"], TOLERANCE, times["end"])
     return {"rise_ns": rise * 1e9, "fall_ns": fall * 1e9}
@@ -83,20 +88,50 @@ def loop_figures(folder, names):
     """pm_deg (worst) and each probe's own phase margin and unity-gain frequency."""
     result = {}
     for name in names:
-        run1 = read_wrdata(folder / f"{name}_v.dat", ["v(a)", "v(b)"], complex_names=("v(a)", "v(b)"), min_rows=20)
-        run2 = read_wrdata(folder / f"{name}_i.dat", ["i(b)"], complex_names=("i(b)",), min_rows=20)
+        run1 = read_wrdata(folder / f"{name}_v.dat", ["va", "vb"], complex_names=("va", "vb"), min_rows=20)
+        run2 = read_wrdata(folder / f"{name}_i.dat", ["ib"], complex_names=("ib",), min_rows=20)
         if not np.array_equal(run1["frequency"], run2["frequency"]):
             raise ValueError(f"{name}: the two runs have different frequencies")
-        gain = loop.middlebrook(run1["v(a)"], run1["v(b)"], run2["i(b)"])
+        gain = loop.middlebrook(run1["va"], run1["vb"], run2["ib"])
         margin, ugf = loop.phase_margin(run1["frequency"], gain)
         result[f"{name}_pm_deg"] = margin
         result[f"{name}_ugf_mhz"] = ugf / 1e6
     return result
 
 
+def noise_contributors(values):
+    """{device: output noise density} for every noise source of a one-point .noise run."""
+    devices = {}
+    for name, value in values.items():
+        if name.startswith("onoise.m."):
+            device = name[len("onoise.m."):]
+            if ".msky130" in device and device.count(".", device.index(".msky130") + 1) == 0:
+                devices[device.rsplit(".msky130", 1)[0]] = value
+        elif name.startswith("onoise_r") and not name.endswith(("_thermal", "_1overf")):
+            devices[name[len("onoise_"):]] = value
+    return devices
+
+
+def noise_figures(folder):
+    """vn_1mhz_nv, with the three largest contributors written to the log."""
+    values = read_ascii_raw(folder / "noise.raw")
+    total = values["onoise_spectrum"]
+    devices = noise_contributors(values)
+    summed = math.sqrt(sum(v * v for v in devices.values()))
+    if not 0.95 < summed / total < 1.05:
+        raise ValueError(f"contributors add up to {summed:.3g}, the total is {total:.3g}")
+    # a poly resistor model that lost its noise shows up as silent bodies; shorted dummies are silent too
+    bodies = [value for name, value in values.items() if name.endswith("rbody_thermal")]
+    if not bodies or sum(value > 0 for value in bodies) < 0.9 * len(bodies):
+        raise ValueError("poly resistor bodies show no thermal noise")
+    for name, value in sorted(devices.items(), key=lambda item: -item[1])[:3]:
+        print(f"contributor {name}: {value * 1e9:.2f} nV/rtHz ({100 * (value / total) ** 2:.0f} % of the power)")
+    return {"vn_1mhz_nv": total * 1e9}
+
+
 def main(argv):
     if len(argv) < 2:
-        raise SystemExit("usage: python3 -m rigtap.post settle|startup|linearity|function|loop [--worst] NAME...")
+        raise SystemExit("usage: python3 -m rigtap.post settle|startup|linearity|function|noise|loop [--worst] NAME...")
     folder = run_dir()
     kind = argv[1]
     if kind == "settle":
@@ -107,6 +142,8 @@ def main(argv):
         figures = linearity_figures(folder)
     elif kind == "function":
         figures = function_figures(folder)
+    elif kind == "noise":
+        figures = noise_figures(folder)
     elif kind == "loop":
         names = [name for name in argv[2:] if name != "--worst"]
         figures = loop_figures(folder, names)

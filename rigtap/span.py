@@ -25,7 +25,7 @@ TESTER_TEMP = 27
 DECK = """* Rigtap span at {what}: V(0) and V(31) at all 16 trim codes
 .include {header}
 .include {netlist}
-.param tramp=1u trim=0
+.param vstart={{vdd}} tramp=1n trim=0
 .include bench/dut.spice
 {conditions}
 * code 0 or 31 from sel

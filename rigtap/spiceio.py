@@ -82,3 +82,38 @@ def read_figures(text):
             raise SpiceOutputError(f"{name} printed twice with different values")
         figures[name] = number
     return figures
+
+
+def read_ascii_raw(path):
+    """Read a one-point ngspice ASCII rawfile (`set filetype=ascii`, `write FILE all`).
+
+    Returns {vector name: value} for the first point; complex values keep their real
+    part. A missing section, a count that disagrees with the header or a
+    non-number raises.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceOutputError(f"{path}: no such file")
+    lines = path.read_text().splitlines()
+    try:
+        count = int(next(l for l in lines if l.startswith("No. Variables:")).split(":")[1])
+        start = lines.index("Variables:")
+        values_at = lines.index("Values:")
+    except (StopIteration, ValueError):
+        raise SpiceOutputError(f"{path}: not an ASCII rawfile") from None
+    names = [line.split()[1] for line in lines[start + 1:values_at] if line.strip()]
+    if len(names) != count:
+        raise SpiceOutputError(f"{path}: {len(names)} variables listed, header says {count}")
+    tokens = " ".join(lines[values_at + 1:]).split()
+    if len(tokens) < count + 1 or tokens[0] != "0":
+        raise SpiceOutputError(f"{path}: {len(tokens) - 1} values for {count} variables")
+    values = {}
+    for name, token in zip(names, tokens[1:count + 1]):
+        try:
+            value = float(token.split(",")[0])
+        except ValueError:
+            raise SpiceOutputError(f"{path}: {name} = {token} is not a number") from None
+        if not math.isfinite(value):
+            raise SpiceOutputError(f"{path}: {name} is not finite")
+        values[name] = value
+    return values

@@ -212,7 +212,7 @@ def test_settle_post(tmp_path):
     value = 0.665 + 0.47 * (up - down)
     lines = [" time v(out)"] + [f" {t:.9e} {v:.9e}" for t, v in zip(time, value)]
     (tmp_path / "settle.dat").write_text("\n".join(lines) + "\n")
-    (tmp_path / "settle.edges").write_text(f"rise {rise}\nfall {fall}\nend {2e-6}\n")
+    (tmp_path / "settle.edges").write_text(f"rise {rise}\nfall {fall}\nend {2e-6}\ntrim 15\n")
     figures = post.settle_figures(tmp_path)
     assert figures["rise_ns"] == pytest.approx(tau * math.log(0.47 / 5e-3) * 1e9, rel=5e-3)
     assert figures["fall_ns"] == pytest.approx(2 * tau * math.log(0.47 / 5e-3) * 1e9, rel=5e-3)
@@ -234,3 +234,12 @@ def test_function_post_finds_worst_code(tmp_path):
     figures = post.function_figures(tmp_path)
     assert figures["worst_code"] == 5
     assert figures["err_lsb"] == pytest.approx(0.6, rel=1e-3)
+
+
+def test_settle_post_refuses_a_stuck_output(tmp_path):
+    time = np.linspace(0, 2e-6, 2001)
+    lines = [" time v(out)"] + [f" {t:.9e} 0.665" for t in time]
+    (tmp_path / "settle.dat").write_text("\n".join(lines) + "\n")
+    (tmp_path / "settle.edges").write_text(f"rise 1e-6\nfall 1.5e-6\nend 2e-6\ntrim 15\n")
+    with pytest.raises(ValueError):
+        post.settle_figures(tmp_path)
