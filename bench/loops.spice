@@ -39,7 +39,10 @@ Itop 0 rt_amp DC 0 AC 0
 Xsel vdd 0 rt sel trim0 trim1 trim2 trim3 trimsel
 
 * reference buffer, centre loop opened at A_ctr's output
-XACTR vdd 0 vref ctr rb_amp ib_ctr refamp
+XACTR vdd 0 vref ctr_f rb_amp ib_ctr refamp
+XRF ctr ctr_f 0 sky130_fd_pr__res_high_po w=0.35 l=500
+XCF ctr_f rb sky130_fd_pr__cap_mim_m3_1 w=38.5 l=38.5
+XCG ctr_f 0 sky130_fd_pr__cap_mim_m3_1 w=35.5 l=35.5
 Vctr rb rb_amp DC 0 AC 0
 Ictr 0 rb_amp DC 0 AC 0
 XMSK1 rb_amp ib_ctr 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
