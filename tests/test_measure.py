@@ -243,3 +243,111 @@ def test_settle_post_refuses_a_stuck_output(tmp_path):
     (tmp_path / "settle.edges").write_text(f"rise 1e-6\nfall 1.5e-6\nend 2e-6\ntrim 15\n")
     with pytest.raises(ValueError):
         post.settle_figures(tmp_path)
+
+
+# one-point noise rawfile
+
+RAW = """Title: * noise
+Date: today
+Plotname: Noise Spectral Density Curves - (V^2 or A^2)/Hz
+Flags: real
+No. Variables: 6
+No. Points: 1
+Variables:
+\t0\tfrequency\tfrequency
+\t1\tonoise.m.xdut.xbuf.xm1a.msky130_fd_pr__nfet_01v8_lvt\tvoltage-density
+\t2\tonoise.m.xdut.xbuf.xm1a.msky130_fd_pr__nfet_01v8_lvt.id\tvoltage-density
+\t3\tonoise_r.xdut.xcore.xstr.xr1.rbody\tvoltage-density
+\t4\tonoise_r.xdut.xcore.xstr.xr1.rbody_thermal\tvoltage-density
+\t5\tonoise_spectrum\tvoltage-density
+Values:
+ 0\t1.000000e+06
+\t4.000000e-09
+\t4.000000e-09
+\t3.000000e-09
+\t3.000000e-09
+\t5.000000e-09
+"""
+
+
+def test_noise_post_totals_and_contributors(tmp_path, capsys):
+    (tmp_path / "noise.raw").write_text(RAW)
+    figures = post.noise_figures(tmp_path)
+    assert figures["vn_1mhz_nv"] == pytest.approx(5.0)
+    printed = capsys.readouterr().out.splitlines()
+    assert printed[0].startswith("contributor xdut.xbuf.xm1a: 4.00")
+    assert printed[1].startswith("contributor r.xdut.xcore.xstr.xr1.rbody: 3.00")
+
+
+def test_noise_post_refuses_missing_contributors(tmp_path):
+    (tmp_path / "noise.raw").write_text(RAW.replace("\t5.000000e-09", "\t9.000000e-09"))
+    with pytest.raises(ValueError):
+        post.noise_figures(tmp_path)
+
+
+@pytest.mark.parametrize("text", [
+    RAW[: RAW.index("Values:")],                      # truncated before the values
+    RAW.replace("\t3.000000e-09\n\t5", "\t3.0e-O9\n\t5"),  # garbled number
+    RAW.replace("No. Variables: 6", "No. Variables: 7"),   # count disagrees
+])
+def test_bad_rawfiles_fail(tmp_path, text):
+    from rigtap.spiceio import read_ascii_raw
+    path = tmp_path / "noise.raw"
+    path.write_text(text)
+    with pytest.raises(SpiceOutputError):
+        read_ascii_raw(path)
+
+
+# span figures: trimmed once at the tester, read at the corner
+
+def test_span_trimmed_at_tester_read_at_corner():
+    from rigtap import span
+    tester = {code: (0.7, 0.7 + 0.330 + code * 0.140 / 15) for code in range(16)}
+    corner = {code: (v0, v0 + 1.01 * (v31 - v0)) for code, (v0, v31) in tester.items()}
+    figures, missed = span.figures(tester, corner)
+    code = figures["code_400"]
+    assert code == 7                      # 395.3 mV is the nearest at the tester
+    assert figures["err_400_pct"] == pytest.approx(100 * (1.01 * (0.330 + 7 * 0.140 / 15) - 0.4) / 0.4)
+    assert figures["raw_400_pct"] == pytest.approx(100 * (1.01 * (0.330 + 8 * 0.140 / 15) - 0.4) / 0.4)
+    assert missed == []
+
+
+def test_span_drift_beyond_two_percent_is_listed():
+    from rigtap import span
+    tester = {code: (0.7, 0.7 + 0.330 + code * 0.140 / 15) for code in range(16)}
+    corner = {code: (v0, v0 + 0.97 * (v31 - v0)) for code, (v0, v31) in tester.items()}
+    figures, missed = span.figures(tester, corner)
+    assert [target for target, _, _ in missed] == [360, 400, 440]
+    # re-trimmed at the corner, code 9 gives 0.97 x 414 mV = 401.6 mV
+    assert figures["retrim_400_pct"] == pytest.approx(100 * (0.97 * (0.330 + 9 * 0.140 / 15) - 0.4) / 0.4)
+
+
+# worst phase margin over several probes
+
+def write_loop(folder, name, margin_deg):
+    frequency = np.logspace(3, 9, 241)
+    s = 2j * np.pi * frequency
+    p2 = 2 * np.pi * 10e6 * np.tan(np.radians(margin_deg))
+    gain = 1e4 / ((1 + s / (2 * np.pi * 1e3)) * (1 + s / p2))
+    # a voltage-only loop: b is a gate, so ib is zero-ish; build run data that gives T exactly
+    tv = gain
+    vb = 1 / (1 + tv)
+    va = -tv * vb
+    ib = np.full_like(frequency, 1e-12, dtype=complex)
+    rows = [" frequency va va vb vb"] + [f" {f:.9e} {a.real:.12e} {a.imag:.12e} {b.real:.12e} {b.imag:.12e}"
+                                          for f, a, b in zip(frequency, va, vb)]
+    (folder / f"{name}_v.dat").write_text("\n".join(rows) + "\n")
+    rows = [" frequency ib ib"] + [f" {f:.9e} {i.real:.12e} {i.imag:.12e}" for f, i in zip(frequency, ib)]
+    (folder / f"{name}_i.dat").write_text("\n".join(rows) + "\n")
+
+
+@pytest.mark.parametrize("order", [("one", "two"), ("two", "one")])
+def test_worst_loop_in_both_orders(tmp_path, monkeypatch, capsys, order):
+    write_loop(tmp_path, "one", 70)
+    write_loop(tmp_path, "two", 50)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    post.main(["post", "loop", "--worst", *order])
+    figures = read_figures(capsys.readouterr().out)
+    assert figures["pm_deg"] == pytest.approx(figures["two_pm_deg"])
+    assert figures["two_pm_deg"] < figures["one_pm_deg"]
+    assert figures["one_pm_deg"] == pytest.approx(70, abs=3)
