@@ -67,7 +67,9 @@ echo "top_sel_lag_deg_t$t = $&top_sel_lag_deg"
 let top_ugf_mhz = top_ugf_hz/1e6
 echo "top_ugf_mhz_t$t = $&top_ugf_mhz"
 
-* A_ctr: injection at its gate input alone
+* A_ctr: an injection at the ctr pin reaches only the servo's slow sense path (above ~60 kHz it
+* senses rb through a capacitive divider), so this gives the slow path's crossover; the whole
+* centre loop is measured, opened at A_ctr's output, by the whole-circuit refbuf_loop bench
 alter vref ac = 0
 alter vinj ac = 1
 ac dec 40 1k 1g
@@ -79,9 +81,9 @@ meas ac cph_u find cph_ when cdb=0
 meas ac ctr_dc_db find cdb at=1e3
 let ctr_pm_deg = 180 + cph_u
 meas ac ctr_gm_db find cdb when cph_=-180
-echo "ctr_pm_deg_t$t = $&ctr_pm_deg"
+echo "ctr_slow_pm_deg_t$t = $&ctr_pm_deg"
 let ctr_ugf_mhz = ctr_ugf_hz/1e6
-echo "ctr_ugf_mhz_t$t = $&ctr_ugf_mhz"
+echo "ctr_slow_ugf_mhz_t$t = $&ctr_ugf_mhz"
 alter vinj ac = 0
 destroy all
 end
