@@ -8,6 +8,18 @@ names its bench in `signoff/rigtap.toml` and the corner (run with
 `signoff sim signoff/rigtap.toml BENCH --corner ...`). No layout exists yet, so no figure
 comes from an extracted netlist.
 
+## Departures from the plan
+
+- The trim ladder, its selector and the trim bit drivers are a leaf block of their own,
+  `trimsel`, instantiated in refbuf. The span loop's loop-gain bench opens the loop at
+  A_top's output, and it needs refbuf's parts as separate instances to do so.
+- A_ctr senses the string's centre below about 60 kHz and rb through a capacitive divider
+  above it (see the first failure below). The plan had it sense ctr at every frequency.
+- refbuf adds a 30 uA sink on rb, so that both refamps' output stages carry about the same
+  current with one sizing.
+- The output buffer's tail keeps 110 mV at the 0.665 V floor at ss_cold, not the 150 mV of
+  the plan's headroom budget (see the output buffer section).
+
 ## Whole circuit
 
 ### Full-scale fall took 78 ns at typical
