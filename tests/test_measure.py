@@ -351,3 +351,19 @@ def test_worst_loop_in_both_orders(tmp_path, monkeypatch, capsys, order):
     assert figures["pm_deg"] == pytest.approx(figures["two_pm_deg"])
     assert figures["two_pm_deg"] < figures["one_pm_deg"]
     assert figures["one_pm_deg"] == pytest.approx(70, abs=3)
+
+
+# block-bench model header
+
+def test_model_header_for_a_corner():
+    from rigtap import models
+    text = models.header("ss_cold", "/pdk")
+    assert "/pdk/sky130A/libs.tech/combined/continuous/parameters_fet_ss.spice" in text
+    assert "parameters_res_high.spice" in text and "res_high__cap_high__lin.spice" in text
+    assert ".temp -20" in text and ".param vdd=1.62" in text
+
+
+def test_model_header_refuses_an_unknown_corner():
+    from rigtap import models
+    with pytest.raises(SystemExit):
+        models.main(["models", "nokit"])
