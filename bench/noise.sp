@@ -1,5 +1,6 @@
 * Rigtap output noise at 1 MHz, code 16, trim 8, from .noise
 .param vstart={vdd} tramp=1n trim=8
+.csparam trim={trim}
 .include bench/dut.spice
 
 * code 16
@@ -14,9 +15,17 @@ set num_threads=1
 op
 let vout = v(out)
 echo "vout_v = $&vout"
-noise v(out) vref lin 1 1meg 1meg 1
-setplot noise1
-set filetype=ascii
-write noise.raw all
+
+* noise only from an operating point with the output at its level (a dead bias is quiet)
+let lsb = (0.330 + trim * 0.140 / 15) / 31
+let ideal = 0.9 + 0.5 * lsb
+if abs(vout - ideal) < lsb
+  noise v(out) vref lin 1 1meg 1meg 1
+  setplot noise1
+  set filetype=ascii
+  write noise.raw all
+else
+  echo "the output is off its level at code 16: no noise run"
+end
 .endc
 .end

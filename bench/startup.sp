@@ -1,6 +1,7 @@
 * Rigtap start-up: supply 0 -> vdd in 10 us at code 16, trim 8; output within 5 mV
 .param vstart=0 tramp=10u trim=8
 .csparam tramp={tramp}
+.csparam trim={trim}
 .include bench/dut.spice
 
 * code 16, rising with the supply
@@ -20,5 +21,7 @@ wrdata startup.dat v(out)
 let tend = 40e-6
 echo "ramp $&tramp" > startup.edges
 echo "end $&tend" >> startup.edges
+echo "trim $&trim" >> startup.edges
+echo "code 16" >> startup.edges
 .endc
 .end

@@ -49,6 +49,11 @@ def startup_figures(folder):
     """ready_us: from the supply reaching its value to the output within 5 mV for good."""
     wave = read_wrdata(folder / "startup.dat", ["v(out)"], min_rows=100)
     times = edges(folder / "startup.edges")
+    final = np.interp(times["end"], wave["time"], wave["v(out)"])
+    trim = int(times["trim"])
+    ideal = transfer.level(int(times["code"]), trim)
+    if abs(final - ideal) > transfer.span(trim) / 31:
+        raise ValueError(f"the output ends at {final:.4f} V, off its level {ideal:.4f} V: not started")
     ready = settle.settling_time(wave["time"], wave["v(out)"], times["ramp"], TOLERANCE, times["end"])
     return {"ready_us": ready * 1e6}
 

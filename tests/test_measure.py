@@ -367,3 +367,22 @@ def test_model_header_refuses_an_unknown_corner():
     from rigtap import models
     with pytest.raises(SystemExit):
         models.main(["models", "nokit"])
+
+
+def write_startup(folder, final):
+    time = np.linspace(0, 40e-6, 4001)
+    value = final * np.clip(time / 8e-6, 0, 1)
+    lines = [" time v(out)"] + [f" {t:.9e} {v:.9e}" for t, v in zip(time, value)]
+    (folder / "startup.dat").write_text("\n".join(lines) + "\n")
+    (folder / "startup.edges").write_text("ramp 1e-05\nend 4e-05\ntrim 8\ncode 16\n")
+
+
+def test_startup_post_on_a_started_circuit(tmp_path):
+    write_startup(tmp_path, transfer.level(16, 8))
+    assert post.startup_figures(tmp_path)["ready_us"] == 0
+
+
+def test_startup_post_refuses_a_dead_circuit(tmp_path):
+    write_startup(tmp_path, 0.0)
+    with pytest.raises(ValueError):
+        post.startup_figures(tmp_path)

@@ -60,6 +60,13 @@ done for ctr, filters the ladder's thermal noise above a few hundred kHz.
   vdd to start from the operating point at full supply (settle, function, linearity, noise).
 - With a 100 ps step limit the function bench took 7 minutes at tt. At 1 ns it takes 41 s
   and gives the same worst error within 0.001 LSB.
+- The power bench first averaged the supply current 5 to 7 us after a 1 us supply ramp.
+  A check that the output sits at its code-16 level showed it was still 58 mV high there:
+  the centre servo's slow sense path (about 3 us) had not finished. The bench now averages
+  from 17 to 19 us after the ramp (0.831 mW at tt, against 0.834 in the early window). The
+  noise and power benches now give no figure, and the start-up post-processor refuses the
+  run, unless the output reaches its code-16 level, so a bias stuck off cannot pass as quiet
+  or frugal.
 - A settle run whose output never moved would have read 0 ns. The settling post-processor
   now refuses a step that differs from the nominal span by more than 10 %.
 
