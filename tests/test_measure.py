@@ -386,3 +386,25 @@ def test_startup_post_refuses_a_dead_circuit(tmp_path):
     write_startup(tmp_path, 0.0)
     with pytest.raises(ValueError):
         post.startup_figures(tmp_path)
+
+
+def write_levels(folder, levels):
+    lines = [" v-sweep v(out)"] + [f" {code:.1f} {v:.9e}" for code, v in enumerate(levels)]
+    (folder / "levels.dat").write_text("\n".join(lines) + "\n")
+
+
+def test_linearity_post_on_a_known_staircase(tmp_path):
+    levels = [transfer.level(code, 15) for code in range(32)]
+    levels[7] += 0.2 * transfer.span(15) / 31
+    write_levels(tmp_path, levels)
+    figures = post.linearity_figures(tmp_path)
+    assert figures["dnl_max_lsb"] == pytest.approx(0.2)
+    assert figures["dnl_min_lsb"] == pytest.approx(-0.2)
+    assert figures["inl_max_lsb"] == pytest.approx(0.2)
+    assert figures["span_mv"] == pytest.approx(470)
+
+
+def test_linearity_post_refuses_a_short_sweep(tmp_path):
+    write_levels(tmp_path, [transfer.level(code, 15) for code in range(31)])
+    with pytest.raises(ValueError):
+        post.linearity_figures(tmp_path)
