@@ -1,10 +1,11 @@
-* Rigtap wired flat for loop gain: the wiring of rigtap and refbuf, with each of the
-* three loops opened by a probe (a voltage source from the amplifier's output side a
-* to the side b that leads back to its input, and a current source into a).
-* Keep in step with the rigtap and refbuf netlists.
+* Rigtap with its three loops opened for loop gain: rigtap_open with a probe in each
+* loop, a voltage source from the amplifier's output side (a) to the side (b) that
+* leads back to its input, and a current source into a. Sources as on dut.spice.
+.include netlist/refbuf.spice
 .include netlist/core.spice
+.include netlist/rigtap.spice
 
-* supply, reference and pins as on every whole-circuit bench
+* supply, reference and pins
 Vdd vdd 0 {vdd}
 Vref vref_src 0 0.9
 Rref vref_src vref 1k
@@ -29,41 +30,18 @@ Rcode2 c2_src code2 1k
 Rcode3 c3_src code3 1k
 Rcode4 c4_src code4 1k
 
-* bias
-Xbias vdd 0 ib_top ib_ctr ib_out bias
+* DUT, loops opened
+Xdut vdd 0 vref code0 code1 code2 code3 code4 trim0 trim1 trim2 trim3 out rt rt_amp rb rb_amp out_fb rigtap_open
 
-* reference buffer, span loop opened at A_top's output
-XATOP vdd 0 vref sel rt_amp ib_top refamp
+* span loop probe
 Vtop rt rt_amp DC 0 AC 0
 Itop 0 rt_amp DC 0 AC 0
-Xsel vdd 0 rt sel trim0 trim1 trim2 trim3 trimsel
 
-* reference buffer, centre loop opened at A_ctr's output
-XACTR vdd 0 vref ctr_f rb_amp ib_ctr refamp
-XRF ctr ctr_f 0 sky130_fd_pr__res_high_po w=0.35 l=500
-XCF ctr_f rb sky130_fd_pr__cap_mim_m3_1 w=38.5 l=38.5
-XCG ctr_f 0 sky130_fd_pr__cap_mim_m3_1 w=35.5 l=35.5
+* centre loop probe
 Vctr rb rb_amp DC 0 AC 0
 Ictr 0 rb_amp DC 0 AC 0
-XMSK1 rb_amp ib_ctr 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMSK2 rb_amp ib_ctr 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMSK3 rb_amp ib_ctr 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* reservoirs as in refbuf
-XCRT rt 0 sky130_fd_pr__cap_mim_m3_1 w=58 l=58
-XCRB rb 0 sky130_fd_pr__cap_mim_m3_1 w=58 l=58
-
-* core, output buffer opened at its feedback, output capacitor and VCO port
-Xcore vdd 0 rt rb ctr code0 code1 code2 code3 code4 dacin core
-Xbuf vdd 0 dacin out_fb out ib_out outbuf
+* output buffer probe, and the VCO port
 Vbuf out_fb out DC 0 AC 0
 Ibuf 0 out DC 0 AC 0
-Xcout out 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 Cvco out 0 0.5p
-
-* wire estimates as in rigtap
-Cw_dacin dacin 0 10f
-Cw_rt rt 0 20f
-Cw_rb rb 0 20f
-Cw_ctr ctr 0 20f
-Cw_out out 0 30f

@@ -1,9 +1,10 @@
 * Rigtap reference buffer
-.subckt refbuf vdd vss vref trim0 trim1 trim2 trim3 rt rb ctr ib_top ib_ctr
+.subckt refbuf vdd vss vref trim0 trim1 trim2 trim3 rt rb ctr ib_top ib_ctr rt_amp rb_amp
+* rt_amp and rb_amp are the amplifier outputs; the level above joins them to rt and rb
 
 * amplifiers
-XATOP vdd vss vref sel rt ib_top refamp $ span: rt = vref / f(trim)
-XACTR vdd vss vref ctr_f rb ib_ctr refamp $ centre servo: ctr = vref
+XATOP vdd vss vref sel rt_amp ib_top refamp $ span: rt = vref / f(trim)
+XACTR vdd vss vref ctr_f rb_amp ib_ctr refamp $ centre servo: ctr = vref
 
 * centre sense: ctr through a slow path, rb through a capacitive divider of the string's ratio
 XRF ctr ctr_f vss sky130_fd_pr__res_high_po w=0.35 l=500 $ 0.5 MOhm with 5.6 pF: the servo trims ctr over ~3 us and ignores the tree's charge on the string
@@ -11,9 +12,9 @@ XCF ctr_f rb sky130_fd_pr__cap_mim_m3_1 w=38.5 l=38.5 $ 3 pF: above ~60 kHz the 
 XCG ctr_f vss sky130_fd_pr__cap_mim_m3_1 w=35.5 l=35.5 $ 2.6 pF plus A_ctr's input: divider 16.5/32 as through the string, so the loop gain is flat
 
 * extra sink on rb so that both second stages carry about the same current
-XMSK1 rb ib_ctr vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit 1 of 3, mirrors A_ctr's bias diode, sink 70 uA in all
-XMSK2 rb ib_ctr vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit 2 of 3, mirrors A_ctr's bias diode, sink 70 uA in all
-XMSK3 rb ib_ctr vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit 3 of 3, mirrors A_ctr's bias diode, sink 70 uA in all
+XMSK1 rb_amp ib_ctr vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit 1 of 3, mirrors A_ctr's bias diode, sink 70 uA in all
+XMSK2 rb_amp ib_ctr vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit 2 of 3, mirrors A_ctr's bias diode, sink 70 uA in all
+XMSK3 rb_amp ib_ctr vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit 3 of 3, mirrors A_ctr's bias diode, sink 70 uA in all
 
 * reservoirs
 XCRT rt vss sky130_fd_pr__cap_mim_m3_1 w=58 l=58 $ >= 5 pF at ff, holds rt through the tree kick

@@ -28,7 +28,7 @@ itop vdd ib_top 10u
 ictr vdd ib_ctr 10u
 
 * dut and string, injection in series with the ctr gate input
-xdut vdd 0 vref trim0 trim1 trim2 trim3 rt rb ctrpin ib_top ib_ctr refbuf
+xdut vdd 0 vref trim0 trim1 trim2 trim3 rt rb ctrpin ib_top ib_ctr rt rb refbuf
 vinj ctrpin ctr dc 0 ac 0
 xstr 0 rt rb ctr s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16 s17 s18 s19 s20 s21 s22 s23 s24 s25 s26 s27 s28 s29 s30 s31 string
 
