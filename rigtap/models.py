@@ -15,11 +15,28 @@ CORNERS = {
     "ff_hot": ("ff", 1.98, 85, "low", "res_low__cap_low"),
 }
 
+# Crossings the specification's ranges allow but the locked corners leave out: the block
+# benches run at them once, outside CI (design notes, "Crossed corners").
+CROSSED = {
+    "ss_cold_hv": ("ss", 1.98, -20, "high", "res_high__cap_high"),
+    "ss_hot_hv": ("ss", 1.98, 85, "high", "res_high__cap_high"),
+    "ff_hot_lv": ("ff", 1.62, 85, "low", "res_low__cap_low"),
+    "ff_cold_lv": ("ff", 1.62, -20, "low", "res_low__cap_low"),
+    "ss_cold_rclow": ("ss", 1.62, -20, "low", "res_low__cap_low"),
+    "ss_hot_rclow": ("ss", 1.62, 85, "low", "res_low__cap_low"),
+    "ff_cold_rchigh": ("ff", 1.98, -20, "high", "res_high__cap_high"),
+    "ff_hot_rchigh": ("ff", 1.98, 85, "high", "res_high__cap_high"),
+    "sf_cold": ("sf", 1.62, -20, "nom", "res_typical__cap_typical"),
+    "fs_cold": ("fs", 1.62, -20, "nom", "res_typical__cap_typical"),
+    "sf_hot": ("sf", 1.98, 85, "nom", "res_typical__cap_typical"),
+    "fs_hot": ("fs", 1.98, 85, "nom", "res_typical__cap_typical"),
+}
+
 MODELS = ["models_global", "models_fet", "models_bjt", "models_diodes", "models_resistors", "models_capacitors"]
 
 
 def header(corner, pdk_root):
-    process, vdd, temp, rescap, rescap_file = CORNERS[corner]
+    process, vdd, temp, rescap, rescap_file = {**CORNERS, **CROSSED}[corner]
     combined = f"{pdk_root}/sky130A/libs.tech/combined"
     lines = [f"* SKY130 models at {corner}: {process}, {vdd} V, {temp} C, res and cap {rescap}"]
     lines += [f".param {name}=0" for name in ("MC_MM_SWITCH", "MC_PR_SWITCH")]
@@ -36,8 +53,8 @@ def header(corner, pdk_root):
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in CORNERS:
-        raise SystemExit(f"usage: python3 -m rigtap.models {'|'.join(CORNERS)}")
+    if len(argv) != 2 or argv[1] not in {**CORNERS, **CROSSED}:
+        raise SystemExit(f"usage: python3 -m rigtap.models {'|'.join({**CORNERS, **CROSSED})}")
     if "PDK_ROOT" not in os.environ:
         raise SystemExit("PDK_ROOT is not set")
     sys.stdout.write(header(argv[1], os.environ["PDK_ROOT"]))

@@ -363,6 +363,13 @@ def test_model_header_for_a_corner():
     assert ".temp -20" in text and ".param vdd=1.62" in text
 
 
+def test_model_header_for_a_crossed_corner():
+    from rigtap import models
+    text = models.header("ff_hot_lv", "/pdk")
+    assert "parameters_fet_ff.spice" in text and "res_low__cap_low.spice" in text
+    assert ".temp 85" in text and ".param vdd=1.62" in text
+
+
 def test_model_header_refuses_an_unknown_corner():
     from rigtap import models
     with pytest.raises(SystemExit):
