@@ -89,19 +89,70 @@ def function_figures(folder):
     return {"err_lsb": worst, "worst_code": code}
 
 
-def loop_figures(folder, names):
-    """pm_deg (worst) and each probe's own phase margin and unity-gain frequency."""
+def loop_margin(folder, name):
+    """(phase margin in degrees, unity-gain frequency) of one probe's two AC runs."""
+    run1 = read_wrdata(folder / f"{name}_v.dat", ["va", "vb"], complex_names=("va", "vb"), min_rows=20)
+    run2 = read_wrdata(folder / f"{name}_i.dat", ["ib"], complex_names=("ib",), min_rows=20)
+    if not np.array_equal(run1["frequency"], run2["frequency"]):
+        raise ValueError(f"{name}: the two runs have different frequencies")
+    gain = loop.middlebrook(run1["va"], run1["vb"], run2["ib"])
+    return loop.phase_margin(run1["frequency"], gain)
+
+
+def case_levels(path):
+    """{case: {name: value}} from lines "CASE trim T code K out V rt V rb V"."""
+    cases = {}
+    for line in Path(path).read_text().split("\n"):
+        if line.strip():
+            case, *fields = line.split()
+            if case in cases:
+                raise ValueError(f"{path}: {case} written twice")
+            if len(fields) % 2:
+                raise ValueError(f"{path}: odd field count in {line!r}")
+            cases[case] = {key: float(value) for key, value in zip(fields[::2], fields[1::2])}
+    return cases
+
+
+def check_case(case, values):
+    """Refuse a case whose string and output are not at its trim and code."""
+    trim, code = int(values["trim"]), int(values["code"])
+    rt, rb, out = values["rt"], values["rb"], values["out"]
+    span = (rt - rb) * 31 / 32
+    if abs(span / transfer.span(trim) - 1) > 0.2:
+        raise ValueError(f"{case}: span {span * 1e3:.1f} mV, trim {trim} wants {transfer.span(trim) * 1e3:.1f} mV")
+    tap = rb + code * (rt - rb) / 32
+    if abs(out - tap) > 0.5 * span / 31:
+        raise ValueError(f"{case}: output {out:.4f} V, tap {code} is at {tap:.4f} V")
+
+
+def loop_figures(folder, probes, cases):
+    """Each probe's margin in every case, and per probe the worst case's margin."""
+    levels = case_levels(folder / "cases.txt")
     result = {}
-    for name in names:
-        run1 = read_wrdata(folder / f"{name}_v.dat", ["va", "vb"], complex_names=("va", "vb"), min_rows=20)
-        run2 = read_wrdata(folder / f"{name}_i.dat", ["ib"], complex_names=("ib",), min_rows=20)
-        if not np.array_equal(run1["frequency"], run2["frequency"]):
-            raise ValueError(f"{name}: the two runs have different frequencies")
-        gain = loop.middlebrook(run1["va"], run1["vb"], run2["ib"])
-        margin, ugf = loop.phase_margin(run1["frequency"], gain)
-        result[f"{name}_pm_deg"] = margin
-        result[f"{name}_ugf_mhz"] = ugf / 1e6
+    for case in cases:
+        if case not in levels:
+            raise ValueError(f"{case}: no operating point in cases.txt")
+        check_case(case, levels[case])
+    for probe in probes:
+        worst = None
+        for case in cases:
+            margin, ugf = loop_margin(folder, f"{probe}_{case}")
+            result[f"{probe}_{case}_pm_deg"] = margin
+            result[f"{probe}_{case}_ugf_mhz"] = ugf / 1e6
+            if worst is None or margin < result[f"{probe}_{worst}_pm_deg"]:
+                worst = case
+        print(f"worst case of {probe}: {worst}")
+        result[f"{probe}_pm_deg"] = result[f"{probe}_{worst}_pm_deg"]
+        result[f"{probe}_ugf_mhz"] = result[f"{probe}_{worst}_ugf_mhz"]
     return result
+
+
+def loop_cases(groups):
+    """Case names from groups of parts: ["t0,t15", "code0,code16"] -> t0_code0, t0_code16, ..."""
+    cases = [""]
+    for group in groups:
+        cases = [f"{case}_{part}" if case else part for case in cases for part in group.split(",")]
+    return cases
 
 
 def noise_contributors(values):
@@ -136,7 +187,7 @@ def noise_figures(folder):
 
 def main(argv):
     if len(argv) < 2:
-        raise SystemExit("usage: python3 -m rigtap.post settle|startup|linearity|function|noise|loop [--worst] NAME...")
+        raise SystemExit("usage: python3 -m rigtap.post settle|startup|linearity|function|noise|loop ...")
     folder = run_dir()
     kind = argv[1]
     if kind == "settle":
@@ -150,10 +201,13 @@ def main(argv):
     elif kind == "noise":
         figures = noise_figures(folder)
     elif kind == "loop":
-        names = [name for name in argv[2:] if name != "--worst"]
-        figures = loop_figures(folder, names)
+        words = [word for word in argv[2:] if word != "--worst"]
+        if len(words) < 2:
+            raise SystemExit("usage: python3 -m rigtap.post loop [--worst] PROBE[,PROBE...] PART[,PART...]...")
+        probes = words[0].split(",")
+        figures = loop_figures(folder, probes, loop_cases(words[1:]))
         if "--worst" in argv:
-            figures["pm_deg"] = min(figures[f"{name}_pm_deg"] for name in names)
+            figures["pm_deg"] = min(figures[f"{probe}_pm_deg"] for probe in probes)
     else:
         raise SystemExit(f"unknown bench kind {kind}")
     for name, value in figures.items():

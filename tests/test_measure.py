@@ -322,13 +322,15 @@ def test_span_drift_beyond_two_percent_is_listed():
     assert figures["retrim_400_pct"] == pytest.approx(100 * (0.97 * (0.330 + 9 * 0.140 / 15) - 0.4) / 0.4)
 
 
-# worst phase margin over several probes
+# worst phase margin over probes and cases
 
 def write_loop(folder, name, margin_deg):
     frequency = np.logspace(3, 9, 241)
     s = 2j * np.pi * frequency
-    p2 = 2 * np.pi * 10e6 * np.tan(np.radians(margin_deg))
-    gain = 1e4 / ((1 + s / (2 * np.pi * 1e3)) * (1 + s / p2))
+    # two poles, unity gain at 10 MHz with the second pole placed for the margin
+    p1, p2 = 2 * np.pi * 1e3, 2 * np.pi * 10e6 * np.tan(np.radians(margin_deg))
+    w = 2 * np.pi * 10e6
+    gain = abs((1 + 1j * w / p1) * (1 + 1j * w / p2)) / ((1 + s / p1) * (1 + s / p2))
     # a voltage-only loop: b is a gate, so ib is zero-ish; build run data that gives T exactly
     tv = gain
     vb = 1 / (1 + tv)
@@ -341,16 +343,71 @@ def write_loop(folder, name, margin_deg):
     (folder / f"{name}_i.dat").write_text("\n".join(rows) + "\n")
 
 
-@pytest.mark.parametrize("order", [("one", "two"), ("two", "one")])
-def test_worst_loop_in_both_orders(tmp_path, monkeypatch, capsys, order):
-    write_loop(tmp_path, "one", 70)
-    write_loop(tmp_path, "two", 50)
+def case_line(case, trim, code, out_error=0.0, span_scale=1.0):
+    span = span_scale * transfer.span(trim)
+    rb = transfer.VREF - 15.5 * span / 31
+    rt = rb + 32 * span / 31
+    out = rb + code * (rt - rb) / 32 + out_error
+    return f"{case} trim {trim} code {code} out {out:.6f} rt {rt:.6f} rb {rb:.6f}\n"
+
+
+def write_cases(folder, lines=None):
+    lines = lines or [case_line("t0_code0", 0, 0), case_line("t15_code31", 15, 31)]
+    (folder / "cases.txt").write_text("\n" + "".join(lines))
+
+
+@pytest.mark.parametrize("margins", [(70, 50), (50, 70)])
+def test_worst_loop_case_in_both_orders(tmp_path, monkeypatch, capsys, margins):
+    for probe in ("top", "ctr"):
+        write_loop(tmp_path, f"{probe}_t0_code0", margins[0] + (probe == "ctr") * 5)
+        write_loop(tmp_path, f"{probe}_t15_code31", margins[1] + (probe == "ctr") * 5)
+    write_cases(tmp_path)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    post.main(["post", "loop", "--worst", *order])
+    post.main(["post", "loop", "--worst", "top,ctr", "t0_code0,t15_code31"])
     figures = read_figures(capsys.readouterr().out)
-    assert figures["pm_deg"] == pytest.approx(figures["two_pm_deg"])
-    assert figures["two_pm_deg"] < figures["one_pm_deg"]
-    assert figures["one_pm_deg"] == pytest.approx(70, abs=3)
+    worst = "t0_code0" if margins[0] < margins[1] else "t15_code31"
+    assert figures["top_pm_deg"] == pytest.approx(figures[f"top_{worst}_pm_deg"])
+    assert figures["ctr_pm_deg"] == pytest.approx(figures[f"ctr_{worst}_pm_deg"])
+    assert figures["top_pm_deg"] == pytest.approx(50, abs=0.1)
+    assert figures["ctr_pm_deg"] == pytest.approx(55, abs=0.1)
+    assert figures["pm_deg"] == pytest.approx(figures["top_pm_deg"])
+    assert figures["top_t0_code0_pm_deg"] == pytest.approx(margins[0], abs=0.1)
+    assert figures["top_ugf_mhz"] == pytest.approx(10, rel=0.01)
+
+
+def test_loop_cases_are_every_combination():
+    assert post.loop_cases(["t0,t15", "code0,code16,code31"]) == [
+        "t0_code0", "t0_code16", "t0_code31", "t15_code0", "t15_code16", "t15_code31"]
+
+
+def test_loop_with_a_missing_case_file_fails(tmp_path, monkeypatch):
+    write_loop(tmp_path, "buf_t0_code0", 70)
+    write_loop(tmp_path, "buf_t15_code31", 60)
+    (tmp_path / "buf_t15_code31_i.dat").unlink()
+    write_cases(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SpiceOutputError):
+        post.main(["post", "loop", "--worst", "buf", "t0_code0,t15_code31"])
+
+
+def test_loop_without_operating_points_fails(tmp_path, monkeypatch):
+    write_loop(tmp_path, "buf_t0_code0", 70)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(FileNotFoundError):
+        post.main(["post", "loop", "--worst", "buf", "t0_code0"])
+
+
+@pytest.mark.parametrize("line", [
+    case_line("t0_code0", 0, 0, span_scale=470 / 330),     # string at trim 15's span
+    case_line("t0_code0", 0, 0, out_error=0.011),         # output a code away from its tap
+    "t0_code0 trim 0 code 0 out 0.735 rt\n",               # truncated line
+])
+def test_loop_case_off_its_trim_or_code_fails(tmp_path, monkeypatch, line):
+    write_loop(tmp_path, "buf_t0_code0", 70)
+    write_cases(tmp_path, [line])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(ValueError):
+        post.main(["post", "loop", "--worst", "buf", "t0_code0"])
 
 
 # block-bench model header
