@@ -6,7 +6,7 @@ XMB ib ib vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 p
 XCB ib vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF, holds ib against the sink's Cgd kick while the output slews
 
 * tail
-XMT tail ib vss vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 4x bias, 40 uA, weak inversion saturates at the 0.11 V left at the floor
+XMT tail ib vss vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 4x bias, 40 uA, near weak inversion: 50 mV or more over vdsat at the 0.665 V floor, ss_cold with mismatch
 
 * input pair
 XM1A d1 inn tail vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.35 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ weak inversion for low VGS at the floor and noise, 21 um2 keeps input C 45 fF
