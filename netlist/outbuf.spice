@@ -13,13 +13,13 @@ XM1A d1 inn tail vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.35 nf=1 ad=17.4 as=17.
 XM1B x inp tail vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.35 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ weak inversion for low VGS at the floor and noise, 21 um2 keeps input C 45 fF
 
 * mirror load
-XM3A d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ LVT for pair VDS at 1.135 V input, small W/L for lower gm and noise
-XM3B x d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ LVT for pair VDS at 1.135 V input, small W/L for lower gm and noise
+XM3A d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ LVT for pair VDS at 1.135 V input, length and current density of the second stage
+XM3B x d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ LVT for pair VDS at 1.135 V input, length and current density of the second stage
 
 * second stage
 * The second stage has the mirror's length and ten times its width for ten times its
 * current, so x rests at the voltage of d1 and the pair's drains match: no systematic offset.
-XM6 out x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ mirror density at 200 uA, 1.6 mS puts the second pole above 2x fu with 2.5 pF
+XM6 out x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.5 nf=1 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ ten mirror widths at 200 uA, 2 mS puts the second pole above 2x fu with 2.5 pF
 XM7 out ib vss vss sky130_fd_pr__nfet_01v8 w=400 l=1 nf=1 ad=116 as=116 pd=800.58 ps=800.58 $ 20x bias, 200 uA sink covers I_tail + SR x 2.73 pF on the falling edge
 
 * compensation
