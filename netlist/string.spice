@@ -1,8 +1,10 @@
 * Rigtap resistor string
 .subckt string vss rt rb ctr n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15 n16 n17 n18 n19 n20 n21 n22 n23 n24 n25 n26 n27 n28 n29 n30 n31
-* end dummies
-XRD1 vss vss vss sky130_fd_pr__res_high_po w=1.41 l=1.3 $ dummy, same unit
-* 32 segments of two units
+* Drawn as two columns of 34 units with the tap tree between them: column one
+* holds units 1..32 (rb up to n16), column two units 33..64 (n16 back down to rt).
+* column one, bottom dummy
+XRD1 vss vss vss sky130_fd_pr__res_high_po w=1.41 l=1.3 $ dummy, same unit and neighbourhood
+* column one, units 1..32
 XR1 rb m0 vss sky130_fd_pr__res_high_po w=1.41 l=1.3 $ 578 Ohm unit, w 1.41 for matching
 XR2 m0 n1 vss sky130_fd_pr__res_high_po w=1.41 l=1.3 $ 578 Ohm unit, w 1.41 for matching
 XR3 n1 m1 vss sky130_fd_pr__res_high_po w=1.41 l=1.3 $ 578 Ohm unit, w 1.41 for matching
@@ -35,6 +37,11 @@ XR29 n14 m14 vss sky130_fd_pr__res_high_po w=1.41 l=1.3 $ 578 Ohm unit, w 1.41 f
 XR30 m14 n15 vss sky130_fd_pr__res_high_po w=1.41 l=1.3 $ 578 Ohm unit, w 1.41 for matching
 XR31 n15 ctr vss sky130_fd_pr__res_high_po w=1.41 l=1.3 $ 578 Ohm unit, w 1.41 for matching
 XR32 ctr n16 vss sky130_fd_pr__res_high_po w=1.41 l=1.3 $ 578 Ohm unit, w 1.41 for matching
+* column one, top dummy
+XRD2 vss vss vss sky130_fd_pr__res_high_po w=1.41 l=1.3 $ dummy, same unit and neighbourhood
+* column two, top dummy
+XRD3 vss vss vss sky130_fd_pr__res_high_po w=1.41 l=1.3 $ dummy, same unit and neighbourhood
+* column two, units 33..64
 XR33 n16 m16 vss sky130_fd_pr__res_high_po w=1.41 l=1.3 $ 578 Ohm unit, w 1.41 for matching
 XR34 m16 n17 vss sky130_fd_pr__res_high_po w=1.41 l=1.3 $ 578 Ohm unit, w 1.41 for matching
 XR35 n17 m17 vss sky130_fd_pr__res_high_po w=1.41 l=1.3 $ 578 Ohm unit, w 1.41 for matching
@@ -67,5 +74,6 @@ XR61 n30 m30 vss sky130_fd_pr__res_high_po w=1.41 l=1.3 $ 578 Ohm unit, w 1.41 f
 XR62 m30 n31 vss sky130_fd_pr__res_high_po w=1.41 l=1.3 $ 578 Ohm unit, w 1.41 for matching
 XR63 n31 m31 vss sky130_fd_pr__res_high_po w=1.41 l=1.3 $ 578 Ohm unit, w 1.41 for matching
 XR64 m31 rt vss sky130_fd_pr__res_high_po w=1.41 l=1.3 $ 578 Ohm unit, w 1.41 for matching
-XRD2 vss vss vss sky130_fd_pr__res_high_po w=1.41 l=1.3 $ dummy, same unit
+* column two, bottom dummy
+XRD4 vss vss vss sky130_fd_pr__res_high_po w=1.41 l=1.3 $ dummy, same unit and neighbourhood
 .ends string

@@ -3,6 +3,7 @@ Rigtap core alone: all 32 codes DC and full-scale code steps, ends at 0.665 V an
 .include ../../netlist/string.spice
 .include ../../netlist/taptree.spice
 .include ../../netlist/core.spice
+.include ../../netlist/outbuf.spice
 
 .param vtop=1.150 vbot=0.665 rsrc=200 tr=200p
 .param b0=0 b1=0 b2=0 b3=0 b4=0 tstep=1
@@ -31,8 +32,28 @@ rc4 p4 code4 1k
 * DUT
 xdut vdd 0 rt rb ctr code0 code1 code2 code3 code4 dacin core
 
-* output buffer input stand-in, about 60 fF
-xcin dacin 0 sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+* load: the output buffer as a follower, 10 uA bias, 2 pF MIM and the 0.5 pF VCO port
+ibias vdd ib 10u
+xbuf vdd 0 dacin out out ib outbuf
+xcl out 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+cvco out 0 0.5p
+
+* wire estimates of the drawn tree: about 1 fF per 10 um of met2
+cw_x2_0 xdut.xtree.x2_0 0 2f $ wire estimate: 8 nets of about 15 um
+cw_x2_1 xdut.xtree.x2_1 0 2f $ wire estimate
+cw_x2_2 xdut.xtree.x2_2 0 2f $ wire estimate
+cw_x2_3 xdut.xtree.x2_3 0 2f $ wire estimate
+cw_x2_4 xdut.xtree.x2_4 0 2f $ wire estimate
+cw_x2_5 xdut.xtree.x2_5 0 2f $ wire estimate
+cw_x2_6 xdut.xtree.x2_6 0 2f $ wire estimate
+cw_x2_7 xdut.xtree.x2_7 0 2f $ wire estimate
+cw_x3_0 xdut.xtree.x3_0 0 4f $ wire estimate: 4 nets of about 25 um
+cw_x3_1 xdut.xtree.x3_1 0 4f $ wire estimate
+cw_x3_2 xdut.xtree.x3_2 0 4f $ wire estimate
+cw_x3_3 xdut.xtree.x3_3 0 4f $ wire estimate
+cw_x4_0 xdut.xtree.x4_0 0 8f $ wire estimate: 2 nets of about 40 um
+cw_x4_1 xdut.xtree.x4_1 0 8f $ wire estimate
+cw_dacin dacin 0 15f $ wire estimate: inside the core and on to the buffer input
 
 .control
 set num_threads=1
