@@ -3,7 +3,7 @@ CORNER ?= tt
 PYTHON ?= python3
 BLOCK_BENCHES := $(basename $(notdir $(wildcard bench/blocks/*_tb.sp)))
 
-.PHONY: all build test run blocks signoff clean $(BLOCK_BENCHES)
+.PHONY: all build test run blocks signoff layout layout-picture clean $(BLOCK_BENCHES)
 
 all: build test
 
@@ -29,6 +29,20 @@ $(BLOCK_BENCHES):
 
 signoff:
 	signoff run signoff/rigtap.toml
+
+# the drawn core: unit devices from the kit's Magic generators, placed and wired by
+# layout/core.py into build/layout/core.gds (never committed)
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/devices.tcl > build/layout/devices.log 2>&1
+	$(LAYOUT_PYTHON) layout/core.py
+
+# generates docs/layout.png, the picture of the drawn core
+layout-picture: layout
+	klayout -zz -r layout/picture.py
 
 clean:
 	rm -rf build
