@@ -408,3 +408,40 @@ def test_linearity_post_refuses_a_short_sweep(tmp_path):
     write_levels(tmp_path, [transfer.level(code, 15) for code in range(31)])
     with pytest.raises(ValueError):
         post.linearity_figures(tmp_path)
+
+
+# wiring capacitance of an extracted netlist
+
+from rigtap import wiring
+
+EXTRACTED = """* core, extracted by Magic
+.subckt core vdd vss dacin x4
+X0 dacin g x4 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
+C0 dacin vss 2.5f
+C1 dacin x4 1e-15
+Cw2 x4 vss 0.004p
+C3 vdd vss 10f
+.ends
+"""
+
+
+def test_wiring_sums_the_net_and_the_total():
+    caps = wiring.capacitors(EXTRACTED)
+    assert wiring.net_capacitance(caps, "dacin") == pytest.approx(3.5e-15)
+    assert wiring.net_capacitance(caps, "x4") == pytest.approx(5e-15)
+    assert sum(c for _, _, c in caps) == pytest.approx(17.5e-15)
+
+
+@pytest.mark.parametrize("text", [
+    EXTRACTED.replace("2.5f", "2,5f"),                   # garbled value
+    EXTRACTED.replace(".ends\n", ""),                    # truncated
+    "\n".join(l for l in EXTRACTED.splitlines() if not l.startswith("C")),
+])
+def test_wiring_refuses_a_bad_netlist(text):
+    with pytest.raises(wiring.NetlistError):
+        wiring.net_capacitance(wiring.capacitors(text), "dacin")
+
+
+def test_wiring_refuses_a_net_not_there():
+    with pytest.raises(wiring.NetlistError):
+        wiring.net_capacitance(wiring.capacitors(EXTRACTED), "ctr")
