@@ -266,7 +266,7 @@ def column(half):
 
 
 # ---------------------------------------------------------------- tree
-def gate_bar(k, pads, x_line, extra=0.0):
+def gate_bar(pads, x_line):
     """met1 bar from gate pads at one height to a control line, with its via1."""
     y0 = min(p.bottom for p in pads)
     y1 = max(p.top for p in pads)
@@ -274,7 +274,7 @@ def gate_bar(k, pads, x_line, extra=0.0):
     d.via1(x_line, (y0 + y1) / 2, vertical=False)
 
 
-def tree_row(k, j, gn, gp, half):
+def tree_row(k, j, gn, gp):
     """One transmission gate: node A at the tap line row_y, node B on a met2 bar above."""
     s, n, p = ST[k], NDEV[k], PDEV[k]
     ya = row_y(k, j)
@@ -298,22 +298,21 @@ def tree_row(k, j, gn, gp, half):
     # gates: n pads at both ends (interleaved), p pads at the foot, bars to the control lines
     for pads in (n.top_pads, n.bot_pads):
         if pads:
-            gate_bar(k, [mv(b, dn) for b in pads], line_x(k, gn))
-    gate_bar(k, [mv(b, dp) for b in p.bot_pads], line_x(k, gp))
+            gate_bar([mv(b, dn) for b in pads], line_x(k, gn))
+    gate_bar([mv(b, dp) for b in p.bot_pads], line_x(k, gp))
     top_y = max(mv(b, dn).top for b in n.top_pads) if n.top_pads else ns[0].top
     return ns[0], max(top_y, ps[0].top), mv(p.bot_pads[0], dp).bottom
 
 
 def tree(half, names):
     """Rows of every level, node lines, jumpers, control lines, ties and wells."""
-    extent = {}
     for k in range(LEVELS):
         rows = 2 ** (LEVELS - 1 - k)
         lo, hi = 1e9, -1e9
         for j in range(rows):
             glob = j if half == 0 else 2 ** (LEVELS - k) - 1 - j     # netlist index of this gate
             gn, gp = ("cb%d" % k, "ct%d" % k) if glob % 2 == 0 else ("ct%d" % k, "cb%d" % k)
-            strip0, ytop, ybot = tree_row(k, j, gn, gp, half)
+            strip0, ytop, ybot = tree_row(k, j, gn, gp)
             lo, hi = min(lo, ybot), max(hi, ytop)
             ya = row_y(k, j)
             if k == 0:
@@ -325,7 +324,6 @@ def tree(half, names):
                 y_lo, y_hi = row_y(k - 1, 2 * j) + 0.6, row_y(k - 1, 2 * j + 1) + 0.6
                 d.rect(M2, ST[k - 1]["node"] - LINE / 2, min(y_lo, ya) - 0.16,
                        ST[k - 1]["node"] + LINE / 2, max(y_hi, ya) + 0.16)
-        extent[k] = (lo, hi)
         s = ST[k]
         # control lines from the bus up to the last gate bar
         for net in ("cb%d" % k, "ct%d" % k):
@@ -341,7 +339,6 @@ def tree(half, names):
         d.tie("n", s["ntap_l"], lo, s["ntap_r"], hi)
         d.rect(LI, s["ntap_l"], VDD_Y - 0.3, s["ntap_r"], lo)
         d.mcons(s["ntap_l"], s["ntap_r"], VDD_Y - 0.2, VDD_Y + 0.2)
-    return extent
 
 
 def tap_line(half, names, row, strip0):
