@@ -149,7 +149,7 @@ XMN3_3 x4_1 ct3 x3_3 vss sky130_fd_pr__nfet_01v8_lvt w=22.5 l=0.15 ad=3.2625 as=
 XMP3_3 x4_1 cb3 x3_3 vdd sky130_fd_pr__pfet_01v8_lvt w=13.5 l=0.35 ad=1.9575 as=3.915 pd=14.08 ps=28.16 nf=2 $ kept small, these nodes swing 8..15 LSB
 * level 4, code4
 XMN4_0 dacin cb4 x4_0 vss sky130_fd_pr__nfet_01v8_lvt w=26 l=0.15 ad=3.77 as=5.655 pd=27.16 ps=40.74 nf=4 $ level 4, n wide for the buffer input current at low codes
-XMP4_0 dacin ct4 x4_0 vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=0.35 ad=2.175 as=4.35 pd=15.58 ps=31.16 nf=2 $ dacin sees two, 28 fF of 120
+XMP4_0 dacin ct4 x4_0 vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=0.35 ad=2.175 as=4.35 pd=15.58 ps=31.16 nf=2 $ dacin sees two; with the n gates 42 fF of the 120 fF budget
 XMN4_1 dacin ct4 x4_1 vss sky130_fd_pr__nfet_01v8_lvt w=26 l=0.15 ad=3.77 as=5.655 pd=27.16 ps=40.74 nf=4 $ level 4, n wide for the buffer input current at low codes
-XMP4_1 dacin cb4 x4_1 vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=0.35 ad=2.175 as=4.35 pd=15.58 ps=31.16 nf=2 $ dacin sees two, 28 fF of 120
+XMP4_1 dacin cb4 x4_1 vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=0.35 ad=2.175 as=4.35 pd=15.58 ps=31.16 nf=2 $ dacin sees two; with the n gates 42 fF of the 120 fF budget
 .ends taptree
