@@ -3,7 +3,7 @@ CORNER ?= tt
 PYTHON ?= python3
 BLOCK_BENCHES := $(basename $(notdir $(wildcard bench/blocks/*_tb.sp)))
 
-.PHONY: all build test run blocks signoff layout layout-picture clean $(BLOCK_BENCHES)
+.PHONY: all build test run blocks crossed signoff layout layout-picture clean $(BLOCK_BENCHES)
 
 all: build test
 
@@ -26,6 +26,16 @@ $(BLOCK_BENCHES):
 	$(PYTHON) -m rigtap.models $(CORNER) > build/blocks/$(CORNER)/$@/models.spice
 	cd build/blocks/$(CORNER)/$@ && ngspice -b $(CURDIR)/bench/blocks/$@.sp > run.log 2>&1; \
 	  status=$$?; grep -E '^[A-Za-z_][A-Za-z0-9_]* *= *[-+0-9.eE]+' run.log; exit $$status
+
+# each block's shortest bench at the crossed corners, outside CI; logs in build/blocks/CORNER/
+CROSSED_CORNERS := $(shell $(PYTHON) -c "from rigtap.models import CROSSED; print(*CROSSED)")
+CROSSED_BENCHES := bias_tb refamp_tb refbuf_tb outbuf_tb outbuf_loop_tb core_tb
+crossed:
+	for corner in $(CROSSED_CORNERS); do \
+	  for bench in $(CROSSED_BENCHES); do \
+	    echo "== $$corner $$bench"; $(MAKE) -s $$bench CORNER=$$corner || echo "FAILED $$corner $$bench"; \
+	  done; \
+	done
 
 signoff:
 	signoff run signoff/rigtap.toml
