@@ -1,4 +1,4 @@
-* Rigtap full-scale settling: code 0 -> 31 -> 0 at trim {trim}, within 5 mV
+* Rigtap full-scale settling: code 0 -> 31 -> 0 at trim {trim}, within 5 mV, and the hump after it
 .param vstart={vdd} tramp=1n trise=0.3u tfall=0.8u
 .csparam trise={trise+100p}
 .csparam tfall={tfall+100p}
@@ -16,9 +16,9 @@ Vc4 c4_src 0 PWL(0 0 {trise} 0 {trise+200p} {vdd} {tfall} {vdd} {tfall+200p} 0)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(out)
+save v(out) v(xdut.rt) v(xdut.rb)
 tran 0.2n 1.3u
-wrdata settle.dat v(out)
+wrdata settle.dat v(out) v(xdut.rt) v(xdut.rb)
 let tend = 1.3e-6
 echo "rise $&trise" > settle.edges
 echo "fall $&tfall" >> settle.edges

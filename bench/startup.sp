@@ -1,27 +1,36 @@
-* Rigtap start-up: supply 0 -> vdd in 10 us at code 16, trim 8; output within 5 mV
-.param vstart=0 tramp=10u trim=8
-.csparam tramp={tramp}
+* Rigtap start-up: supply ramps of 1 us and 10 us from 0 V at codes 0 and 31, trim 15
+* Each case starts with every node at 0 V, so the bias starts from its zero-current state.
+.param vstart=0 tramp=1u trim=15 code=0 settle=25u
 .csparam trim={trim}
+.csparam settle={settle}
 .include bench/dut.spice
 
-* code 16, rising with the supply
-Vc0 c0_src 0 0
-Vc1 c1_src 0 0
-Vc2 c2_src 0 0
-Vc3 c3_src 0 0
-Vc4 c4_src 0 PWL(0 0 {tramp} {vdd})
+* code pins all low or all high, rising with the supply
+Vc0 c0_src 0 PWL(0 0 {tramp} {vdd*code/31})
+Vc1 c1_src 0 PWL(0 0 {tramp} {vdd*code/31})
+Vc2 c2_src 0 PWL(0 0 {tramp} {vdd*code/31})
+Vc3 c3_src 0 PWL(0 0 {tramp} {vdd*code/31})
+Vc4 c4_src 0 PWL(0 0 {tramp} {vdd*code/31})
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(out)
-tran 5n 40u
-wrdata startup.dat v(out)
-let tend = 40e-6
-echo "ramp $&tramp" > startup.edges
-echo "end $&tend" >> startup.edges
-echo "trim $&trim" >> startup.edges
-echo "code 16" >> startup.edges
+echo "trim $&trim" > startup.edges
+echo "settle $&settle" >> startup.edges
+
+* four cases, each from 0 V; the record runs settle past the end of the ramp
+foreach ramp 1e-6 10e-6
+  foreach code 0 31
+    alterparam tramp=$ramp
+    alterparam code=$code
+    reset
+    let tend = $ramp + settle
+    tran 20n $&tend
+    wrdata startup_{$ramp}_{$code}.dat v(out)
+    echo "case {$ramp}_{$code}" >> startup.edges
+  end
+end
 .endc
 .end

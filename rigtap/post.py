@@ -33,29 +33,80 @@ def edges(path):
 
 
 def settle_figures(folder):
-    """rise_ns and fall_ns of the code 0 -> 31 -> 0 steps."""
-    wave = read_wrdata(folder / "settle.dat", ["v(out)"], min_rows=100)
+    """rise_ns and fall_ns of the code 0 -> 31 -> 0 steps, the hump after each (the largest
+    excursion from the final value once the output has entered the band) and the kick on
+    the string ends (the largest move of rt and rb from their values before the step)."""
+    wave = read_wrdata(folder / "settle.dat", ["v(out)", "v(xdut.rt)", "v(xdut.rb)"], min_rows=100)
     times = edges(folder / "settle.edges")
-    step = np.interp(times["fall"], wave["time"], wave["v(out)"]) - np.interp(times["rise"], wave["time"], wave["v(out)"])
+    time, out = wave["time"], wave["v(out)"]
+    step = np.interp(times["fall"], time, out) - np.interp(times["rise"], time, out)
     expected = transfer.span(int(times["trim"]))
     if abs(step / expected - 1) > 0.1:
         raise ValueError(f"the output stepped {step * 1e3:.1f} mV, expected {expected * 1e3:.1f} mV")
-    rise = settle.settling_time(wave["time"], wave["v(out)"], times["rise"], TOLERANCE, times["fall"])
-    fall = settle.settling_time(wave["time"], wave["v(out)"], times["fall"], TOLERANCE, times["end"])
-    return {"rise_ns": rise * 1e9, "fall_ns": fall * 1e9}
+    figures = {}
+    for name, start, end in (("rise", times["rise"], times["fall"]), ("fall", times["fall"], times["end"])):
+        figures[f"{name}_ns"] = settle.settling_time(time, out, start, TOLERANCE, end) * 1e9
+        hump, when = settle.hump(time, out, start, TOLERANCE, end)
+        figures[f"{name}_hump_mv"] = abs(hump) * 1e3
+        figures[f"{name}_hump_ns"] = when * 1e9
+        window = (time >= start) & (time <= end)
+        for node in ("rt", "rb"):
+            value = wave[f"v(xdut.{node})"]
+            move = value[window] - np.interp(start, time, value)
+            figures[f"{name}_{node}_kick_mv"] = move[np.argmax(np.abs(move))] * 1e3
+    return figures
+
+
+def startup_case(time, value, ramp, code, trim, end):
+    """Seconds from the end of the ramp to the output within 5 mV for good, or None with
+    the reason when the output ends off its level or has not settled by the end."""
+    final = np.interp(end, time, value)
+    ideal = transfer.level(code, trim)
+    if abs(final - ideal) > transfer.span(trim) / 31:
+        return None, f"the output ends at {final:.4f} V, off its level {ideal:.4f} V: not started"
+    try:
+        return settle.settling_time(time, value, ramp, TOLERANCE, end), ""
+    except settle.NotSettled as error:
+        return None, str(error)
 
 
 def startup_figures(folder):
-    """ready_us: from the supply reaching its value to the output within 5 mV for good."""
-    wave = read_wrdata(folder / "startup.dat", ["v(out)"], min_rows=100)
-    times = edges(folder / "startup.edges")
-    final = np.interp(times["end"], wave["time"], wave["v(out)"])
-    trim = int(times["trim"])
-    ideal = transfer.level(int(times["code"]), trim)
-    if abs(final - ideal) > transfer.span(trim) / 31:
-        raise ValueError(f"the output ends at {final:.4f} V, off its level {ideal:.4f} V: not started")
-    ready = settle.settling_time(wave["time"], wave["v(out)"], times["ramp"], TOLERANCE, times["end"])
-    return {"ready_us": ready * 1e6}
+    """ready_us, the worst case, and each case's ready time; a case that is not ready
+    leaves ready_us out, with its reason, so that the row fails."""
+    lines = edges_list(folder / "startup.edges")
+    header = dict(line for line in lines if line[0] != "case")
+    cases = [value for name, value in lines if name == "case"]
+    if not cases:
+        raise ValueError("startup.edges lists no case")
+    trim = int(float(header["trim"]))
+    figures, problems = {}, []
+    for case in cases:
+        ramp, code = case.split("_")
+        wave = read_wrdata(folder / f"startup_{case}.dat", ["v(out)"], min_rows=100)
+        ramp, code = float(ramp), int(code)
+        end = ramp + float(header["settle"])
+        if wave["time"][-1] < end * (1 - 1e-9):
+            raise ValueError(f"startup_{case}.dat ends at {wave['time'][-1]:.3g} s, before {end:.3g} s")
+        end = min(end, wave["time"][-1])
+        ready, problem = startup_case(wave["time"], wave["v(out)"], ramp, code, trim, end)
+        name = f"ready_{ramp * 1e6:g}us_code{code}_us"
+        if ready is None:
+            problems.append(f"{name}: {problem}")
+        else:
+            figures[name] = ready * 1e6
+    if not problems:
+        figures["ready_us"] = max(figures.values())
+    return figures, problems
+
+
+def edges_list(path):
+    """The name value lines of a file written with echo, in order; a name may repeat."""
+    lines = []
+    for line in Path(path).read_text().split("\n"):
+        if line.strip():
+            name, value = line.split()
+            lines.append((name, value))
+    return lines
 
 
 def linearity_figures(folder):
@@ -142,7 +193,9 @@ def main(argv):
     if kind == "settle":
         figures = settle_figures(folder)
     elif kind == "startup":
-        figures = startup_figures(folder)
+        figures, problems = startup_figures(folder)
+        for problem in problems:
+            print(f"not ready: {problem}")
     elif kind == "linearity":
         figures = linearity_figures(folder)
     elif kind == "function":

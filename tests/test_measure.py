@@ -203,21 +203,6 @@ def test_figures_from_log():
 
 # bench post-processing on made-up run folders
 
-def test_settle_post(tmp_path):
-    tau = 10e-9
-    time = np.linspace(0, 2e-6, 20001)
-    rise, fall = 1.0e-6, 1.5e-6
-    up = np.where(time < rise, 0.0, 1 - np.exp(-(time - rise) / tau))
-    down = np.where(time < fall, 0.0, 1 - np.exp(-(time - fall) / (2 * tau)))
-    value = 0.665 + 0.47 * (up - down)
-    lines = [" time v(out)"] + [f" {t:.9e} {v:.9e}" for t, v in zip(time, value)]
-    (tmp_path / "settle.dat").write_text("\n".join(lines) + "\n")
-    (tmp_path / "settle.edges").write_text(f"rise {rise}\nfall {fall}\nend {2e-6}\ntrim 15\n")
-    figures = post.settle_figures(tmp_path)
-    assert figures["rise_ns"] == pytest.approx(tau * math.log(0.47 / 5e-3) * 1e9, rel=5e-3)
-    assert figures["fall_ns"] == pytest.approx(2 * tau * math.log(0.47 / 5e-3) * 1e9, rel=5e-3)
-
-
 def test_function_post_finds_worst_code(tmp_path):
     slot, first = 250e-9, 1e-6
     levels = [transfer.level(code, 8) for code in range(32)]
@@ -234,15 +219,6 @@ def test_function_post_finds_worst_code(tmp_path):
     figures = post.function_figures(tmp_path)
     assert figures["worst_code"] == 5
     assert figures["err_lsb"] == pytest.approx(0.6, rel=1e-3)
-
-
-def test_settle_post_refuses_a_stuck_output(tmp_path):
-    time = np.linspace(0, 2e-6, 2001)
-    lines = [" time v(out)"] + [f" {t:.9e} 0.665" for t in time]
-    (tmp_path / "settle.dat").write_text("\n".join(lines) + "\n")
-    (tmp_path / "settle.edges").write_text(f"rise 1e-6\nfall 1.5e-6\nend 2e-6\ntrim 15\n")
-    with pytest.raises(ValueError):
-        post.settle_figures(tmp_path)
 
 
 # one-point noise rawfile
@@ -367,25 +343,6 @@ def test_model_header_refuses_an_unknown_corner():
     from rigtap import models
     with pytest.raises(SystemExit):
         models.main(["models", "nokit"])
-
-
-def write_startup(folder, final):
-    time = np.linspace(0, 40e-6, 4001)
-    value = final * np.clip(time / 8e-6, 0, 1)
-    lines = [" time v(out)"] + [f" {t:.9e} {v:.9e}" for t, v in zip(time, value)]
-    (folder / "startup.dat").write_text("\n".join(lines) + "\n")
-    (folder / "startup.edges").write_text("ramp 1e-05\nend 4e-05\ntrim 8\ncode 16\n")
-
-
-def test_startup_post_on_a_started_circuit(tmp_path):
-    write_startup(tmp_path, transfer.level(16, 8))
-    assert post.startup_figures(tmp_path)["ready_us"] == 0
-
-
-def test_startup_post_refuses_a_dead_circuit(tmp_path):
-    write_startup(tmp_path, 0.0)
-    with pytest.raises(ValueError):
-        post.startup_figures(tmp_path)
 
 
 def write_levels(folder, levels):

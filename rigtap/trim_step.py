@@ -1,0 +1,117 @@
+"""Trim writes on the tester: how fast the span follows a write, and what a tester reads.
+
+Run by signoff once for each corner, without mismatch. bench/trim_step.sp holds two
+copies of the circuit, one at code 0 and one at code 31, at 1.8 V and 27 C with the
+corner's process. The span V31 - V0 is timed to 0.47 mV of its settled value after the
+writes 0 -> 15, 15 -> 0 and 7 -> 8, and a trim sweep 0..15 is read 2 us after each write
+as a tester would, against the settled span of each code from a DC sweep.
+"""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import settle, transfer, trim
+from .post import edges
+from .spiceio import read_wrdata
+
+TOLERANCE = 0.47e-3
+READ_AHEAD = 1e-9
+TARGETS_MV = (360, 400, 440)
+TESTER_VDD = 1.8
+TESTER_TEMP = 27
+WRITES = (("0_15", 0, 15, 0), ("15_0", 15, 0, 1), ("7_8", 7, 8, 3))
+ROOT = Path(__file__).resolve().parent.parent
+
+DECK = """* Rigtap trim writes at the tester, {vdd} V and {temp} C
+.include {header}
+.include {netlist}
+.param vdd={vdd}
+.temp {temp}
+.include {bench}
+"""
+
+
+def write_times(times):
+    """{write name: (start, end)} of the three timed writes, from the deck's edges."""
+    start = times["t1"]
+    return {name: (start + slot * times["tw"], start + (slot + 1) * times["tw"])
+            for name, _, _, slot in WRITES}
+
+
+def write_settling(time, span, times, settled):
+    """{write name: seconds until the span stays within 0.47 mV of the new code's settled span}."""
+    windows = write_times(times)
+    result = {}
+    for name, _, new, _ in WRITES:
+        start, end = windows[name]
+        result[name] = settle.settling_time(time, span, start, TOLERANCE, end, final=settled[new])
+    return result
+
+
+def sweep_readings(time, v0, v31, times):
+    """{trim: (V0, V31)} read one slot after each write of the sweep, just before the next."""
+    reads = times["tsw"] + times["slot"] * (np.arange(transfer.TRIMS) + 1) - READ_AHEAD
+    if reads[-1] > time[-1] * (1 + 1e-9):
+        raise ValueError("the record ends before the last reading of the sweep")
+    return {code: (float(np.interp(at, time, v0)), float(np.interp(at, time, v31)))
+            for code, at in enumerate(reads)}
+
+
+def figures(time, v0, v31, times, settled_v0, settled_v31):
+    """Figures of the bench: write settling in us, the sweep's worst reading error and picks."""
+    if len(settled_v0) != transfer.TRIMS or len(settled_v31) != transfer.TRIMS:
+        raise ValueError(f"the DC sweep has {len(settled_v0)} codes, expected {transfer.TRIMS}")
+    settled = {code: (settled_v0[code], settled_v31[code]) for code in range(transfer.TRIMS)}
+    settled_spans = trim.measured_spans(settled)
+    result = {}
+    for name, value in write_settling(time, v31 - v0, times, settled_spans).items():
+        result[f"settle_{name}_us"] = value * 1e6
+    result["settle_us"] = max(result[f"settle_{name}_us"] for name, _, _, _ in WRITES)
+
+    read = sweep_readings(time, v0, v31, times)
+    read_spans = trim.measured_spans(read)
+    errors = {code: read_spans[code] - settled_spans[code] for code in read_spans}
+    worst = max(errors, key=lambda code: abs(errors[code]))
+    result["sweep_err_mv"] = errors[worst] * 1e3
+    result["sweep_err_code"] = worst
+    for target_mv in TARGETS_MV:
+        early, _, _ = trim.pick_trim(read, target_mv * 1e-3)
+        late, _, _ = trim.pick_trim(settled, target_mv * 1e-3)
+        result[f"code_2us_{target_mv}"] = early
+        result[f"code_settled_{target_mv}"] = late
+        result[f"code_moved_{target_mv}"] = abs(early - late)
+    result["code_moved"] = max(result[f"code_moved_{target_mv}"] for target_mv in TARGETS_MV)
+    return result
+
+
+def run(folder):
+    deck = folder / "trim_step.sp"
+    log = folder / "trim_step.log"
+    deck.write_text(DECK.format(
+        header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
+        vdd=TESTER_VDD, temp=TESTER_TEMP, bench=ROOT / "bench" / "trim_step.sp"))
+    with open(log, "w") as out:
+        result = subprocess.run(["ngspice", "-b", str(deck)], stdout=out, stderr=subprocess.STDOUT, cwd=folder)
+    if result.returncode != 0:
+        raise RuntimeError(f"ngspice failed on {deck}, see {log}")
+    if any(line.startswith("Error") for line in log.read_text().splitlines()):
+        raise RuntimeError(f"ngspice reported an error on {deck}, see {log}")
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    run(folder)
+    wave = read_wrdata(folder / "trim_step_tran.dat", ["v(out0)", "v(out31)"], min_rows=1000)
+    sweep = read_wrdata(folder / "trim_step_dc.dat", ["v(out0)", "v(out31)"], min_rows=transfer.TRIMS)
+    times = edges(folder / "trim_step.edges")
+    result = figures(wave["time"], wave["v(out0)"], wave["v(out31)"], times, sweep["v(out0)"], sweep["v(out31)"])
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())
