@@ -17,8 +17,8 @@ XMSK2 rb_amp ib_ctr vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=
 XMSK3 rb_amp ib_ctr vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit 3 of 3, mirrors A_ctr's bias diode, sink 70 uA in all
 
 * reservoirs
-XCRT rt vss sky130_fd_pr__cap_mim_m3_1 w=58 l=58 $ >= 5 pF at ff, holds rt through the tree kick
-XCRB rb vss sky130_fd_pr__cap_mim_m3_1 w=58 l=58 $ >= 5 pF at ff, holds rb through the tree kick
+XCRT rt vss sky130_fd_pr__cap_mim_m3_1 w=92 l=92 $ 15 pF at ff, holds rt through the tree kick to about 6 mV
+XCRB rb vss sky130_fd_pr__cap_mim_m3_1 w=92 l=92 $ 15 pF at ff, holds rb through the tree kick to about 7 mV
 
 * trim ladder and tap selector
 XSEL vdd vss rt sel trim0 trim1 trim2 trim3 trimsel

@@ -7,7 +7,7 @@ vsup vdd 0 {vdd}
 vin inp 0 dc 0.9 ac 1
 iib vdd ib 10u
 
-* follower in A_ctr's seat: 37 kOhm string carrying 13 uA, refbuf's extra rb sink, 6.8 pF reservoir
+* follower in A_ctr's seat: 37 kOhm string carrying 13 uA, refbuf's extra rb sink, 17 pF reservoir
 * open-loop gain is read from the input difference; the extra sink's 30 uA is refbuf's
 xamp vdd 0 inp out out ib refamp
 vtop top 0 1.38
@@ -15,7 +15,7 @@ xrl top out 0 sky130_fd_pr__res_high_po w=1.41 l=159
 xmsk1 out ib 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmsk2 out ib 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmsk3 out ib 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcl out 0 sky130_fd_pr__cap_mim_m3_1 w=58 l=58
+xcl out 0 sky130_fd_pr__cap_mim_m3_1 w=92 l=92
 
 .control
 set num_threads=1

@@ -68,8 +68,9 @@ let top_ugf_mhz = top_ugf_hz/1e6
 echo "top_ugf_mhz_t$t = $&top_ugf_mhz"
 
 * A_ctr: an injection at the ctr pin reaches only the servo's slow sense path (above ~60 kHz it
-* senses rb through a capacitive divider), so this gives the slow path's crossover; the whole
-* centre loop is measured, opened at A_ctr's output, by the whole-circuit refbuf_loop bench
+* senses the string ends through a capacitive copy of the string), so this gives the slow
+* path's crossover; the whole centre loop is measured, opened at A_ctr's output, by the
+* whole-circuit refbuf_loop bench
 alter vref ac = 0
 alter vinj ac = 1
 ac dec 40 1k 1g
