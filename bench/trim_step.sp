@@ -1,9 +1,8 @@
 * Rigtap trim writes on the tester: two copies of the circuit, one at code 0 and one at code 31
-* Run by rigtap.trim_step after the corner's models, at 1.8 V and 27 C. The copies are
-* the same die only without mismatch, so the bench runs nominal. The transient first
-* writes trim 0 -> 15 -> 0 -> 7 -> 8, one write every tw, then sweeps trim 0..15 with
-* one write every slot, as a tester reading V31 - V0 2 us after each write. The DC sweep
-* gives the settled span of every trim code.
+* Included by rigtap.trim_step after the models, at 1.8 V and 27 C. The two copies stand
+* for one die only without mismatch, so the bench runs nominal.
+
+* write times: t1 first write, tw between timed writes, slot between sweep writes
 .param t1=1u tw=4u slot=2u edge=200p
 .param tsw={t1+4*tw} tend={t1+4*tw+16*slot}
 .csparam t1={t1}
@@ -11,6 +10,8 @@
 .csparam slot={slot}
 .csparam tsw={tsw}
 .csparam tend={tend}
+
+* levels above the leaf cells, found from this file: ngspice runs in the run folder
 .include ../netlist/refbuf.spice
 .include ../netlist/core.spice
 .include ../netlist/rigtap.spice

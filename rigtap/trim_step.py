@@ -1,11 +1,6 @@
-"""Trim writes on the tester: how fast the span follows a write, and what a tester reads.
-
-Run by signoff once for each corner, without mismatch. bench/trim_step.sp holds two
-copies of the circuit, one at code 0 and one at code 31, at 1.8 V and 27 C with the
-corner's process. The span V31 - V0 is timed to 0.47 mV of its settled value after the
-writes 0 -> 15, 15 -> 0 and 7 -> 8, and a trim sweep 0..15 is read 2 us after each write
-as a tester would, against the settled span of each code from a DC sweep.
-"""
+"""Trim writes on the tester: how fast the span follows a write, and what a tester reads
+2 us after each write of a trim sweep. A command bench, run at 1.8 V and 27 C with each
+corner's process; the deck is bench/trim_step.sp."""
 
 import os
 import subprocess
