@@ -42,10 +42,11 @@ signoff:
 
 # the drawn core: unit devices from the kit's Magic generators, placed and wired by
 # layout/core.py into build/layout/core.gds (never committed)
-LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+LAYOUT_PYTHON ?= $(shell for p in "$$PYTHON_EXE" python3; do [ -n "$$p" ] && "$$p" -c "import klayout.db" 2>/dev/null && { echo "$$p"; break; }; done)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout:
+	@test -n "$(LAYOUT_PYTHON)" || { echo "no Python with the klayout module" >&2; exit 1; }
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/devices.tcl > build/layout/devices.log 2>&1
 	$(LAYOUT_PYTHON) layout/core.py

@@ -1,24 +1,29 @@
 # Rigtap design notes
 
 These notes keep every design failure we met, with its cause and its fix, and the few
-tables that the reviews ask for. All figures here come from schematic simulations in
-ngspice 45 with the SKY130 continuous models. A block-bench figure names its deck under
-`bench/blocks/` and the corner (run with `make NAME_tb CORNER=...`); a whole-circuit figure
-names its bench in `signoff/rigtap.toml` and the corner (run with
-`signoff sim signoff/rigtap.toml BENCH --corner ...`). No layout exists yet, so no figure
-comes from an extracted netlist.
+tables that the reviews ask for. All figures come from ngspice 45 with the SKY130
+continuous models. A block-bench figure names its deck under `bench/blocks/` and the
+corner (run with `make NAME_tb CORNER=...`); a whole-circuit figure names its bench in
+`signoff/rigtap.toml` and the corner (run with
+`signoff sim signoff/rigtap.toml BENCH --corner ...`). Block benches simulate schematics.
+Whole-circuit figures up to the section "Drawn core" come from the schematic core with wire
+estimates; from there on the core is the extracted layout unless a figure says otherwise.
 
 ## Departures from the plan
 
 - The trim ladder, its selector and the trim bit drivers are a leaf block of their own,
   `trimsel`, instantiated in refbuf. The span loop's loop-gain bench opens the loop at
   A_top's output, and it needs refbuf's parts as separate instances to do so.
-- A_ctr senses the string's centre below about 60 kHz and rb through a capacitive divider
-  above it (see the first failure below). The plan had it sense ctr at every frequency.
+- A_ctr senses the string's centre below about 60 kHz and, above it, both string ends
+  through a capacitive copy of the string (see the first failure below and "Trim writes
+  settled through the slow sense path"). The plan had it sense ctr at every frequency.
 - refbuf adds a 30 uA sink on rb, so that both refamps' output stages carry about the same
   current with one sizing.
-- The output buffer's tail keeps 110 mV at the 0.665 V floor at ss_cold, not the 150 mV of
-  the plan's headroom budget (see the output buffer section).
+- The output buffer's tail keeps 118 mV at the 0.665 V floor at ss_cold, not the 150 mV of
+  the plan's headroom budget. It stays 50 mV or more above its vdsat with mismatch (see
+  "Tail headroom at the floor").
+- The string is drawn as two columns with the tree between them, not one column, and every
+  tree gate is drawn in fingers (see "Drawn core").
 
 ## Whole circuit
 
@@ -137,3 +142,129 @@ One trim-selector gate, n 1/0.15 and p 4/0.35 (refbuf_ron_tb):
 | on-resistance (kOhm) | 2.61 | 4.80 | 8.16 | 5.67 | 3.60 | 2.60 | 2.05 |
 
 The selected path always sits at VREF, where four gates give about 23 kOhm.
+
+## Repairs after the review of the circuit as built
+
+The design review's second round (R12 to R17) found six faults in the first circuit. The
+figures in this section come from the schematic core with wire estimates, nominal, unless
+they say otherwise.
+
+### Trim writes settled through the slow sense path (R12)
+With rb sensed alone above 60 kHz, a change of rt reached rb only through the 0.5 MOhm
+path, about 3 us. A copy of the trim-step bench with a 24 us window showed V31 - V0
+needing 14.6 us (tt) and 18.1 us (ss) to come within 0.47 mV after a trim write 0 -> 15, and
+a tester's sweep read 2 us after each write came out about 4.7 mV low. At power-up the new
+start-up bench (1 us ramp, code 0, trim 15) gave 15.2 us at tt and 18.9 us at ss_hot.
+
+The fast divider is now a capacitive copy of the whole string: CF (3 pF) from the sense node
+to rb and CG to rt, in the ratio 33 to 31, so above 60 kHz A_ctr holds (31 rt + 33 rb)/64,
+the centre tap's own level, and rb follows rt inside the fast loop. CG keeps CF's length and
+takes a width set with the model's 0.15 um edge growth, which holds the ratio within 0.03 %
+over the capacitor corners. The trim_step bench now gives 0.44 us (tt), 0.58 us (ss) and
+0.32 us (ff) for the 0 -> 15 write, and the 2 us readings agree with settled ones within
+0.01 mV. Start-up takes 6.3 to 8.0 us over the five corners.
+
+One side effect is welcome. At 1 MHz the centre now follows the span amplifier as the
+string does, so the ladder, A_top and string noise no longer reach code 16: the noise bench
+went from 38.7 to 31.7 nV/rtHz at ss_hot.
+
+### The copy of the string made rb repeat every kick on rt (R15)
+After the R12 change alone, the fall's recovery hump at ff_hot, trim 15, grew from 4.27 to
+6.25 mV (settle bench). Because the servo holds (31 rt + 33 rb)/64, the tree's 9 mV kick on
+rt pushed rb about 8 mV the other way. A clean 60 fC pulse on rt also showed that both
+reference loops overshot by about 28 % even at 54 degrees. The refamp's second stage (32/2,
+0.35 pF of gate) with the nulling resistor put a third pole near the unity-gain frequency.
+Larger reservoirs alone lowered the margin (41 degrees at 13.5 pF), and a larger Cc or Rz
+alone helped little.
+
+The refamp now has its second stage at 64/1 with a 16/1 mirror (the same length and
+current density, so no systematic offset), a nulling resistor of about 10 kOhm and a 6.4 pF
+Miller capacitor, and the reservoirs are 92 x 92 um (about 17 pF at tt). The pulse now
+overshoots by 13 % on rt and 9 % on rb, the span loop has 80.6 degrees or more and the centre
+loop 96 degrees or more at ff_hot over trims 0 and 15 and codes 0, 16 and 31
+(refbuf_loop), and the kick at tt is 3.8 mV on rb and 4.0 mV on rt (refbuf_tb, was 8.3 and
+10.2). A 32/0.5 second stage was tried first and moved rb by 3 to 5 mV.
+
+### The output buffer's own undershoot after the fall (R15)
+With the reference repaired, the fall's hump at the ff corners was still 3.8 to 3.9 mV on
+the schematic core (trim 15), and nearly all of it was out minus dacin: the buffer's own
+undershoot after its falling slew. The old reference's slow recovery had hidden part of
+it. With the output buffer of the next section the hump fell to 3.12 mV at ff_hot on the
+schematic core, and on the extracted core it is 2.27 mV at ff_hot and 1.98 mV at ff_cold
+(settle, trim 15), inside the project's own limit of 2.5 mV.
+
+### Output buffer offset (R17)
+The second stage (50/0.35) and the mirror (12/1) differed in length, which left +4.0 mV at
+tt and +7.4 mV at ff_hot at the 0.665 V floor (outbuf_tb). Three sizings failed:
+- A 120/1 second stage matched to the mirror gave 0.17 mV, but its 0.7 pF of gate
+  capacitance on the first stage's output cut the phase margin to 49.1 degrees at ff_hot.
+- Both at 0.35 um (4.2/0.35 and 42/0.35) still gave 5.0 mV at ff_hot, because at 0.35 um
+  the second stage's channel-length modulation at 1.3 V of VSD breaks the density match.
+- 6/0.5 and 60/0.5 gave 0.91 mV or less, but the whole-circuit fall at ff_cold went from
+  23.0 to 29.2 ns and the rise at ff_hot from 14.6 to 45.8 ns. At 0.5 um the LVT threshold is
+  higher, so node x had 0.65 V instead of 0.50 V to come back from the rail after the
+  falling slew, the block's undershoot grew from 8.1 to 13.9 mV and the hump crossed 5 mV.
+The mirror is now 12/0.5 and the second stage 120/0.5: the same density at half the
+previous one, a lower VSG and 2.0 mS. The offset is 1.5 mV or less at every corner, the
+phase margin rose (71.5 degrees at ff_cold, 68.0 at ff_hot, outbuf_loop_tb), and the
+function bench's worst error at tt fell from 0.32 to 0.05 LSB.
+
+### Tail headroom at the floor (R14)
+The headroom bench reads the tail and pair from the whole circuit's own operating point
+after a transient at code 0, trim 15. At ss_cold the tail has 117.9 mV of VDS against a BSIM
+vdsat of 59.4 mV (58.5 mV of margin), and with 10 mismatch samples 50.8 to 66.8 mV; the
+pair keeps 751 mV or more. The tail current at code 0 is 0.94 of its code-16 value. We did
+not widen the tail. A 240/1 tail (with a 60/1 diode and a 1200/1 sink to keep the ratios)
+raised the margin to 72 mV but left the current ratio at 0.941, because most of the 6 %
+loss is channel-length modulation, and it slowed the block's fall by 5 to 16 ns (tt 34.5
+to 42.0 ns). A separate tail bias branch slowed the ss_cold fall from 28.4 to 32.8 ns. Note
+that BSIM's vdsat is low in weak inversion; an EKV estimate of the saturation voltage,
+2 Ut sqrt(IC + 0.25) + 3 Ut, leaves only about 4 mV of margin.
+
+### Bench and tool faults
+- A DC sweep at the default reltol stops within about 1 mV and misread the span by up to
+  0.22 mV. The trim_step bench sets reltol = 1e-5 for its sweep, which agrees with a fresh
+  operating point within 2 uV. The span and linearity benches still use the default (0.05 %
+  of span at most).
+- A start-up post-processor that raises makes signoff count a crash, and a crash does not
+  catch a fault. The start-up post now leaves ready_us out and names the case that never
+  started.
+- Without its start-up device the bias stays off at tt, ss_cold, ss_hot and ff_cold, but at
+  ff_hot leakage starts it anyway (13.6 us). The planted fault is caught at four corners.
+
+## Drawn core
+
+layout/core.py draws the string, the tap tree and the bit drivers as one cell, core, from
+unit devices that the kit's Magic generators write (layout/devices.tcl); the script places
+and wires them. The core is 105.67 x 94.05 um (9938 um2). Each string column holds 34 units
+(a dummy at each end) inside the kit's guard ring, the tree's levels 0 to 4 sit between the
+two columns, mirrored, and dacin is one short bar between the halves. The second column sits
+two unit pitches lower, so that both tree halves use the same rows. The bit drivers sit at
+the tree's foot under a met3 control bus. Every tap line of a half has the same length
+except rb and n16, and ctr is at the fold between units 31 and 32.
+
+### core_settle failed with the real buffer on dacin (R13)
+With the real output buffer as the load (a follower into 2.5 pF) and wire estimates on the
+upper tree nets, core_tb gave 29.2 ns falling at ss_cold and 30.0 ns at ss_hot; on the
+extracted core the worst direction was 21.0 to 30.6 ns over the corners, against the
+locked 20 ns. While the buffer's output slews down, its input pair draws current from dacin,
+and at code 0 that current flows through about 3 kOhm of tree where only the n gates
+conduct. dacin sat 3.4 mV below its final value until the output had settled. The n gates
+are now 15, 17.5, 20, 22.5 and 26 um at levels 0 to 4 (eight fingers at level 0, four
+elsewhere), and core_step on the extracted core gives 12.1 to 16.8 ns (ss_hot worst). Wider
+p gates too (x3.5) made the rise 41 to 47 ns, since their charge lands on the string taps;
+n gates x2 gave 25.4 ns, and x3 and x3.5 still left the band at ss_hot (23.4 and 22.3 ns). The
+price is a larger kick (core_tb, ss_cold: 15.6 mV on rb, was 7.9) and dacin's capacitance,
+now about 118.6 fF against the plan's 120 fF: 63.9 fF of tree devices and wiring (an AC run
+on the extracted core at tt), 44.7 fF of buffer input and the 10 fF wire estimate to the
+buffer. The tap pitch of 3.78 um forces fingers at every level, and the schematic carries the
+same fingers and junction areas. The margin is thin: at ss_hot dacin re-enters the 1 mV
+band and is pushed out again by up to 0.87 mV while the buffer's output moves.
+
+### Layout faults met
+- Magic's generator interleaves the gate contacts of multi-finger devices with L under
+  0.26 um at top and bottom, so the n gates are wired at both ends.
+- Saving a Magic cell under a path names the cell after the path; the generator script
+  only writes GDS.
+- Coordinates off the 5 nm grid, and licon spacing after snapping: every coordinate is
+  snapped and each contact row starts on the grid.
