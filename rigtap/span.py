@@ -36,13 +36,17 @@ Bc2 c2_src 0 V = v(vdd) * (v(sel) > 15.5 ? 1 : 0)
 Bc3 c3_src 0 V = v(vdd) * (v(sel) > 15.5 ? 1 : 0)
 Bc4 c4_src 0 V = v(vdd) * (v(sel) > 15.5 ? 1 : 0)
 
+* trim is the inner sweep: a trim step moves the circuit a little, a code step 0 <-> 31
+* a lot, and each big step costs a gmin-stepping solve
+.option reltol=1e-5
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(out)
-dc vsel 0 31 31 vtrimsel 0 15 1
-wrdata {data} v(out)
+save v(out) v(trim_sel) v(sel)
+dc vtrimsel 0 15 1 vsel 0 31 31
+wrdata {data} v(out) v(trim_sel) v(sel)
 .endc
 .end
 """
@@ -62,10 +66,23 @@ def readings(folder, what, conditions):
         raise RuntimeError(f"ngspice failed on {deck}, see {log}")
     if any(line.startswith("Error") for line in log.read_text().splitlines()):
         raise RuntimeError(f"ngspice reported an error on {deck}, see {log}")
-    levels = read_wrdata(data, ["v(out)"], min_rows=32)["v(out)"]
-    if levels.size != 32:
-        raise RuntimeError(f"{data}: {levels.size} levels, expected 32")
-    return {code: (levels[2 * code], levels[2 * code + 1]) for code in range(16)}
+    return pairs(read_wrdata(data, ["v(out)", "v(trim_sel)", "v(sel)"], min_rows=32))
+
+
+def pairs(table):
+    """{trim: (V(0), V(31))} from a sweep table, matched by the swept values themselves."""
+    found = {}
+    for out, trim_value, code_value in zip(table["v(out)"], table["v(trim_sel)"], table["v(sel)"]):
+        trim_code, code = round(trim_value), round(code_value)
+        if abs(trim_value - trim_code) > 1e-6 or abs(code_value - code) > 1e-6 or code not in (0, 31):
+            raise RuntimeError(f"sweep point trim {trim_value}, code {code_value} is not a trim and code 0 or 31")
+        if (trim_code, code) in found:
+            raise RuntimeError(f"trim {trim_code}, code {code} appears twice in the sweep")
+        found[(trim_code, code)] = out
+    missing = [(t, c) for t in range(16) for c in (0, 31) if (t, c) not in found]
+    if missing or len(found) != 32:
+        raise RuntimeError(f"the sweep misses trim and code {missing}")
+    return {t: (found[(t, 0)], found[(t, 31)]) for t in range(16)}
 
 
 def figures(tester, corner):

@@ -276,6 +276,39 @@ def test_bad_rawfiles_fail(tmp_path, text):
 
 # span figures: trimmed once at the tester, read at the corner
 
+def span_sweep(trim_inner=True):
+    """A sweep table of V(out) = 0.7 + 0.001 trim (code 0) or 1.1 + 0.001 trim (code 31)."""
+    points = [(t, c) for c in (0, 31) for t in range(16)] if trim_inner else \
+             [(t, c) for t in range(16) for c in (0, 31)]
+    return {
+        "v(out)": np.array([(0.7 if c == 0 else 1.1) + 0.001 * t for t, c in points]),
+        "v(trim_sel)": np.array([float(t) for t, _ in points]),
+        "v(sel)": np.array([float(c) for _, c in points]),
+    }
+
+
+@pytest.mark.parametrize("trim_inner", [True, False])
+def test_span_pairs_follow_the_swept_values_in_either_order(trim_inner):
+    from rigtap import span
+    pairs = span.pairs(span_sweep(trim_inner))
+    assert pairs[0] == pytest.approx((0.7, 1.1))
+    assert pairs[13] == pytest.approx((0.713, 1.113))
+
+
+@pytest.mark.parametrize("damage", ["drop", "duplicate", "fraction"])
+def test_span_pairs_refuse_a_damaged_sweep(damage):
+    from rigtap import span
+    table = span_sweep()
+    if damage == "drop":
+        table = {name: values[:-1] for name, values in table.items()}
+    elif damage == "duplicate":
+        table["v(trim_sel)"][5] = 4.0
+    else:
+        table["v(sel)"][3] = 0.4
+    with pytest.raises(RuntimeError):
+        span.pairs(table)
+
+
 def test_span_trimmed_at_tester_read_at_corner():
     from rigtap import span
     tester = {code: (0.7, 0.7 + 0.330 + code * 0.140 / 15) for code in range(16)}

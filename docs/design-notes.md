@@ -222,6 +222,15 @@ that BSIM's vdsat is low in weak inversion; an EKV estimate of the saturation vo
 2 Ut sqrt(IC + 0.25) + 3 Ut, leaves only about 4 mV of margin.
 
 ### Bench and tool faults
+- The loop-gain benches used a flat copy of refbuf's and rigtap's wiring to insert their
+  probes, kept in step by a test that compared only devices and sizes. refbuf now brings
+  its amplifiers' outputs out as ports (rt_amp, rb_amp), and rigtap.spice holds
+  rigtap_open, the whole circuit with each loop's two sides as a pair of ports, which
+  rigtap joins. The loop benches open rigtap_open, so no second copy of a netlist exists;
+  the test and the copy are gone. Both benches gave the same margins as before at tt.
+- The loop benches measured one trim and one code (R16). They now take the worst over trims
+  0 and 15 and codes 0, 16 and 31, print each case, and refuse a case whose span or output
+  is off its trim or code. Trim 0 is the span loop's worst case.
 - A DC sweep at the default reltol stops within about 1 mV and misread the span by up to
   0.22 mV. The trim_step bench sets reltol = 1e-5 for its sweep, which agrees with a fresh
   operating point within 2 uV. The span and linearity benches still use the default (0.05 %
@@ -268,3 +277,37 @@ band and is pushed out again by up to 0.87 mV while the buffer's output moves.
   only writes GDS.
 - Coordinates off the 5 nm grid, and licon spacing after snapping: every coordinate is
   snapped and each contact row starts on the grid.
+
+## Crossed corners
+
+The locked corners pair slow with low supply and fast with high supply, and passives with
+transistors of the same side. Each block's shortest bench ran once, outside CI, at twelve
+crossings that the specification's ranges allow (`make crossed`; the corners are listed in
+`rigtap/models.py`): slow at 1.98 V cold and hot, fast at 1.62 V cold and hot, slow
+transistors with low resistors and capacitors and fast ones with high, both cold and hot,
+and the mixed processes sf and fs at 1.62 V cold and 1.98 V hot. The benches ran on the
+schematics of this round's final blocks, with ideal 10 uA bias currents except bias_tb.
+
+| bench (figure) | range over the crossings | at |
+|---|---|---|
+| bias_tb (output current, uA) | 7.8 .. 13.4 | ff_cold_rchigh, ss_hot_rclow |
+| bias_tb (ready, us) | 6.2 .. 8.5 | fs_hot, sf_cold |
+| refamp_tb (offset, mV) | -0.01 .. 0.22 | sf_cold, fs_hot |
+| refamp_tb (open-loop gain, dB) | 56.8 .. 62.3 | ff_hot_lv, ss_cold_hv |
+| refbuf_tb (kick on rb, mV) | 3.65 .. 3.80 | ff_hot_lv, ff_cold_rchigh |
+| refbuf_tb (kick on rt, mV) | 3.73 .. 4.19 | sf_cold, ff_hot_lv |
+| refbuf_tb (rb back within 1 mV, ns) | 15.1 .. 21.7 | sf_cold, fs_hot |
+| outbuf_tb (offset at 0.665 V, mV) | -0.02 .. 1.67 | ss_cold_rclow, fs_hot |
+| outbuf_tb (tail VDS at 0.665 V, mV) | 102 .. 233 | fs_cold, sf_hot |
+| outbuf_tb (rise to 5 mV, ns) | 15.7 .. 24.5 | ss_cold_rclow, ff_hot_rchigh |
+| outbuf_tb (fall to 5 mV, ns) | 24.9 .. 33.2 | sf_cold, ff_hot_lv |
+| outbuf_loop_tb (phase margin, deg) | 67.8 .. 84.9 | ff_hot_lv, ss_cold_hv |
+| core_tb (settling to 1 mV, worst direction, ns) | 12.3 .. 18.2 | ss_cold_rclow, ss_hot_rclow |
+
+No block stopped working and none missed a row there. Two crossings sit nearer a limit
+than any locked corner. At fs_cold the output buffer's tail keeps 102 mV at the floor with
+the ideal bias, 7 mV less than the 109 mV at ss_cold (outbuf_tb). At ss_hot_rclow the core's fall takes 18.2 ns
+against the 20 ns of core_settle, where every other case falls in about 5 ns: dacin comes
+back into the 1 mV band and is pushed out again while the buffer moves, the cliff noted
+under "Drawn core". Neither case is a locked corner, so neither is a row; both are listed
+here.
