@@ -2,9 +2,6 @@
 .param vstart={vdd} tramp=1n
 .include bench/dut.spice
 
-* KLU solves this deck's 32 operating points about 1.7 times faster on the extracted core
-.option klu
-
 * code = v(sel), swept 0..31; each bit from the integer code
 Vsel sel 0 0
 Bc0 c0_src 0 V = {vdd} * (floor((v(sel)+0.5)/1) - 2*floor((v(sel)+0.5)/2))

@@ -2,9 +2,6 @@
 .param trim=15 code=16
 .include bench/loops.spice
 
-* KLU for the operating points and AC runs (not for .noise, which it breaks)
-.option klu
-
 .control
 set num_threads=1
 set wr_singlescale

@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from . import linearity, loop, settle, transfer
-from .spiceio import read_ascii_raw, read_wrdata
+from .spiceio import check_converged, read_ascii_raw, read_wrdata
 
 TOLERANCE = 5e-3
 
@@ -110,6 +110,7 @@ def edges_list(path):
 
 
 def linearity_figures(folder):
+    check_converged(folder / "run.log")
     table = read_wrdata(folder / "levels.dat", ["v(out)"], min_rows=transfer.CODES)
     levels = table["v(out)"]
     if levels.size != transfer.CODES:

@@ -14,7 +14,7 @@ import sys
 from pathlib import Path
 
 from . import trim
-from .spiceio import read_wrdata
+from .spiceio import check_converged, read_wrdata
 
 TARGETS_MV = (360, 400, 440)
 UNTRIMMED_CODE = 8
@@ -66,6 +66,7 @@ def readings(folder, what, conditions):
         raise RuntimeError(f"ngspice failed on {deck}, see {log}")
     if any(line.startswith("Error") for line in log.read_text().splitlines()):
         raise RuntimeError(f"ngspice reported an error on {deck}, see {log}")
+    check_converged(log)
     return pairs(read_wrdata(data, ["v(out)", "v(trim_sel)", "v(sel)"], min_rows=32))
 
 

@@ -117,3 +117,19 @@ def read_ascii_raw(path):
             raise SpiceOutputError(f"{path}: {name} is not finite")
         values[name] = value
     return values
+
+
+# ngspice goes on after a DC point it could not solve: it falls back to stepping and then
+# to a transient "operating point", which leaves slow nodes wherever they were
+NOT_CONVERGED = ("stepping failed", "Transient op started", "iteration limit reached")
+
+
+def check_converged(path):
+    """Raise if an ngspice log says that an operating point was not properly solved."""
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceOutputError(f"{path}: no such file")
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
+        if any(marker in line for marker in NOT_CONVERGED):
+            raise SpiceOutputError(f"{path}:{number}: {line.strip()}")
+

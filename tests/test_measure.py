@@ -442,9 +442,29 @@ def test_model_header_refuses_an_unknown_corner():
         models.main(["models", "nokit"])
 
 
-def write_levels(folder, levels):
+CLEAN_LOG = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+
+
+def write_levels(folder, levels, log=CLEAN_LOG):
     lines = [" v-sweep v(out)"] + [f" {code:.1f} {v:.9e}" for code, v in enumerate(levels)]
     (folder / "levels.dat").write_text("\n".join(lines) + "\n")
+    (folder / "run.log").write_text(log)
+
+
+@pytest.mark.parametrize("line", ["Warning: Dynamic gmin stepping failed", "Warning: source stepping failed",
+                                  "Note: Transient op started"])
+def test_linearity_post_refuses_an_unsolved_point(tmp_path, line):
+    write_levels(tmp_path, [transfer.level(code, 15) for code in range(32)], CLEAN_LOG + line + "\n")
+    with pytest.raises(SpiceOutputError):
+        post.linearity_figures(tmp_path)
+
+
+def test_converged_log_passes_and_a_missing_log_fails(tmp_path):
+    from rigtap.spiceio import check_converged
+    (tmp_path / "run.log").write_text(CLEAN_LOG)
+    check_converged(tmp_path / "run.log")
+    with pytest.raises(SpiceOutputError):
+        check_converged(tmp_path / "other.log")
 
 
 def test_linearity_post_on_a_known_staircase(tmp_path):

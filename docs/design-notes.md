@@ -235,6 +235,18 @@ that BSIM's vdsat is low in weak inversion; an EKV estimate of the saturation vo
   0.22 mV. The trim_step bench sets reltol = 1e-5 for its sweep, which agrees with a fresh
   operating point within 2 uV. The span and linearity benches still use the default (0.05 %
   of span at most).
+- Under the kit's HSPICE compatibility mode (ngbehavior hsa, which the sign-off runs use),
+  Newton fails at every DC point of a circuit that holds the output buffer as a follower,
+  and each point is solved by gmin stepping: a follower swept in 1 mV steps took 939
+  gmin-stepping solves for 939 points, and none without the mode. A whole-circuit DC point
+  costs about 750 iterations, and on the extracted core (about 580 tree transistors, one
+  per drawn finger, against 124 in the schematic) the linearity deck takes about two
+  minutes. Ordering the span sweep with trim inside (so each step is small) saves nothing
+  under the mode, and KLU, which saved 30 %, once left sweep points unsolved with a tighter
+  reltol. We keep the default solver. The linearity and span benches now refuse a run whose
+  log shows a failed stepping or a transient "operating point", because ngspice then goes
+  on with values from a transient that leaves the slow centre-sense node wherever it was
+  (72 mV off in that case).
 - A start-up post-processor that raises makes signoff count a crash, and a crash does not
   catch a fault. The start-up post now leaves ready_us out and names the case that never
   started.
