@@ -3,7 +3,7 @@ CORNER ?= tt
 PYTHON ?= python3
 BLOCK_BENCHES := $(basename $(notdir $(wildcard bench/blocks/*_tb.sp)))
 
-.PHONY: all build test run blocks crossed signoff layout layout-picture clean $(BLOCK_BENCHES)
+.PHONY: all build test run blocks crossed signoff layout extract layout-picture clean $(BLOCK_BENCHES)
 
 all: build test
 
@@ -50,6 +50,12 @@ layout:
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/devices.tcl > build/layout/devices.log 2>&1
 	$(LAYOUT_PYTHON) layout/core.py
+
+# the core's extraction (Magic, through signoff), with each transistor's drawn fingers merged
+# into one device for the whole-circuit benches
+extract: layout
+	signoff extract signoff/rigtap_core.toml core
+	$(PYTHON) -m rigtap.fingers build/extracted/core.spice build/extracted/core_merged.spice
 
 # generates docs/layout.png, the picture of the drawn core
 layout-picture: layout

@@ -2,6 +2,10 @@
 .param vstart={vdd} tramp=1n
 .include bench/dut.spice
 
+* Newton fails at every DC point of the whole circuit under the kit's compatibility mode,
+* so each point goes straight to gmin stepping
+.option noopiter
+
 * code = v(sel), swept 0..31; each bit from the integer code
 Vsel sel 0 0
 Bc0 c0_src 0 V = {vdd} * (floor((v(sel)+0.5)/1) - 2*floor((v(sel)+0.5)/2))

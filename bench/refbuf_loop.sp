@@ -2,6 +2,10 @@
 .param trim=15 code=16
 .include bench/loops.spice
 
+* Newton fails at every DC point of the whole circuit under the kit's compatibility mode,
+* so each point goes straight to gmin stepping
+.option noopiter
+
 .control
 set num_threads=1
 set wr_singlescale

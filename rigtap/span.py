@@ -36,9 +36,9 @@ Bc2 c2_src 0 V = v(vdd) * (v(sel) > 15.5 ? 1 : 0)
 Bc3 c3_src 0 V = v(vdd) * (v(sel) > 15.5 ? 1 : 0)
 Bc4 c4_src 0 V = v(vdd) * (v(sel) > 15.5 ? 1 : 0)
 
-* trim is the inner sweep: a trim step moves the circuit a little, a code step 0 <-> 31
-* a lot, and each big step costs a gmin-stepping solve
-.option reltol=1e-5
+* Newton fails at every DC point of the whole circuit under the kit's compatibility mode,
+* so each point goes straight to gmin stepping; the tight reltol keeps the span within uV
+.option reltol=1e-5 noopiter
 
 .control
 set num_threads=1

@@ -22,8 +22,9 @@ the phase can move between sub-frames.
            |    +-- (only A_top's gate sees a    |  32 segments, ctr at the middle
            |         trim switch)                |
            +--> A_ctr -- rb ---------------------+
-                ^  senses ctr below ~60 kHz,     |
-                   rb through a divider above    |
+                ^  senses ctr below ~60 kHz, a   |
+                   capacitive copy of the string |
+                   (rt and rb) above             |
     code[4:0] --> bit drivers --> 5-level LVT transmission-gate tree --> dacin
                                                                           |
                      outbuf: two-stage Miller follower, LVT pair  <-------+
@@ -38,8 +39,10 @@ at VREF/f(t) and no string or ladder current flows through a trim switch. A_ctr 
 string's centre tap at VREF by driving its bottom. The span is VREF times resistor ratios,
 so it does not move with process or temperature, and the trim takes out the ratio error
 together with the die's own K'vco/Kvco. A full-scale code step dumps the tap tree's charge
-on the string; we keep it from moving rb by letting A_ctr sense rb itself through a
-capacitive divider of the string's ratio above about 60 kHz (see the design notes).
+on the string. We keep it from moving rb by letting A_ctr sense, above about 60 kHz, a
+capacitive copy of the string (31/64 of rt and 33/64 of rb, the centre tap's own share)
+instead of the centre tap itself, so that the tree's charge stays outside the fast loop
+while a trim write or power-up still settles inside it (see the design notes).
 
 ## Results
 

@@ -247,6 +247,16 @@ that BSIM's vdsat is low in weak inversion; an EKV estimate of the saturation vo
   log shows a failed stepping or a transient "operating point", because ngspice then goes
   on with values from a transient that leaves the slow centre-sense node wherever it was
   (72 mV off in that case).
+- Magic extracts every drawn finger as a transistor of its own, so the extracted core has
+  584 tree transistors where the schematic has 124 devices with nf. The whole-circuit
+  benches on it took about four times as long as on the schematic (linearity at tt 125 s
+  against 29 s), and a first whole run was on its way past an hour. `make extract` now
+  merges the fingers of each transistor in Magic's netlist into one device with nf, the
+  summed width and each net's summed junction area and perimeter (`rigtap/fingers.py`),
+  and the whole-circuit configuration simulates that netlist. Every wiring capacitor stays.
+  On the linearity deck at tt the merged netlist gives the same 32 levels within 3 uV and
+  runs 3.4 times faster. The core's own row (core_settle) still runs on Magic's netlist as
+  extracted.
 - A start-up post-processor that raises makes signoff count a crash, and a crash does not
   catch a fault. The start-up post now leaves ready_us out and names the case that never
   started.
