@@ -7,13 +7,13 @@
 Vdd vdd 0 {vdd}
 
 * string ends at the trim-15 levels: the reference buffer's closed-loop output
-* (about 200 Ohm at a step's tens of MHz) and its reservoirs, 58 x 58 um as in refbuf
+* (about 200 Ohm at a step's tens of MHz) and its reservoirs, 92 x 92 um as in refbuf
 Vrt rt_src 0 1.150
 Vrb rb_src 0 0.665
 Rrt rt_src rt {rsrc}
 Rrb rb_src rb {rsrc}
-Xcrt rt 0 sky130_fd_pr__cap_mim_m3_1 w=58 l=58
-Xcrb rb 0 sky130_fd_pr__cap_mim_m3_1 w=58 l=58
+Xcrt rt 0 sky130_fd_pr__cap_mim_m3_1 w=92 l=92
+Xcrb rb 0 sky130_fd_pr__cap_mim_m3_1 w=92 l=92
 
 * code pins through 1 kOhm: all bits rise at 20 ns and fall at 220 ns, 200 ps edges
 Vc c_src 0 PWL(0 0 20n 0 {20n+tr} {vdd} 220n {vdd} {220n+tr} 0)
@@ -36,7 +36,7 @@ Cvco out 0 0.5p
 .control
 set num_threads=1
 save v(dacin)
-tran 20p 420n 0 20p
+tran 50p 420n 0 50p
 meas tran v31 find v(dacin) at=218n
 meas tran v0 find v(dacin) at=418n
 * last time outside 1 mV of the final value, after each step

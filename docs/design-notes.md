@@ -257,6 +257,14 @@ that BSIM's vdsat is low in weak inversion; an EKV estimate of the saturation vo
   On the linearity deck at tt the merged netlist gives the same 32 levels within 3 uV and
   runs 3.4 times faster. The core's own row (core_settle) still runs on Magic's netlist as
   extracted.
+- The core_step bench held the string ends with 58 x 58 um reservoirs, refbuf's size before
+  the R15 change; it now uses refbuf's 92 x 92 um. Its time step went from 20 to 50 ps, which
+  moved settle_ns at ss_hot by 0.015 ns (16.290 to 16.275 ns) and halved its run time.
+- With the core extracted, CI ran for 35 minutes on 8 cores (the whole-circuit benches 28.5
+  minutes of it, two thirds in the linearity and span benches with their mismatch samples).
+  The trim_step rows now run at tt, ss_cold and ff_cold only, because the bench works at the
+  tester's 1.8 V and 27 C and the hot and cold corners of one process gave the same figures,
+  and CI runs the two configurations side by side.
 - A start-up post-processor that raises makes signoff count a crash, and a crash does not
   catch a fault. The start-up post now leaves ready_us out and names the case that never
   started.
@@ -282,7 +290,8 @@ locked 20 ns. While the buffer's output slews down, its input pair draws current
 and at code 0 that current flows through about 3 kOhm of tree where only the n gates
 conduct. dacin sat 3.4 mV below its final value until the output had settled. The n gates
 are now 15, 17.5, 20, 22.5 and 26 um at levels 0 to 4 (eight fingers at level 0, four
-elsewhere), and core_step on the extracted core gives 12.1 to 16.8 ns (ss_hot worst). Wider
+elsewhere), and core_step on the extracted core gave 12.1 to 16.8 ns (ss_hot worst) in a
+run of signoff/rigtap_core.toml before the output buffer's R17 change. Wider
 p gates too (x3.5) made the rise 41 to 47 ns, since their charge lands on the string taps;
 n gates x2 gave 25.4 ns, and x3 and x3.5 still left the band at ss_hot (23.4 and 22.3 ns). The
 price is a larger kick (core_tb, ss_cold: 15.6 mV on rb, was 7.9) and dacin's capacitance,
