@@ -14,8 +14,8 @@ build:
 test:
 	$(PYTHON) -m pytest -q tests
 
-# the main job: the whole circuit through all 32 codes at typical
-run:
+# the main job: the whole circuit, with the drawn core extracted, through all 32 codes at typical
+run: extract
 	signoff sim signoff/rigtap.toml function --corner tt
 
 # block benches, one run folder each: make blocks CORNER=ss_cold
@@ -56,6 +56,8 @@ layout:
 extract: layout
 	signoff extract signoff/rigtap_core.toml core
 	$(PYTHON) -m rigtap.fingers build/extracted/core.spice build/extracted/core_merged.spice
+	@echo "extracted wiring capacitance (the plan's dacin budget is 120 fF with the buffer input):"
+	$(PYTHON) -m rigtap.wiring build/extracted/core.spice dacin
 
 # generates docs/layout.png, the picture of the drawn core
 layout-picture: layout

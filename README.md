@@ -46,52 +46,112 @@ while a trim write or power-up still settles inside it (see the design notes).
 
 ## Results
 
-All figures below come from one run of `signoff run signoff/rigtap.toml` on the
-schematic (every block as transistors, the core with wire estimates, no layout yet). Rows
-with mismatch ran 10 fixed-seed samples; ranges cover trim codes 0 and 15 and all samples.
+Two runs stand behind the table, both at commit 883c407:
 
-| row (limit) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+- schematic: `signoff sim signoff/rigtap.toml` with every bench and `--schematic` (every
+  block as its transistor schematic, the core without wire loads inside it);
+- extracted: `signoff run signoff/rigtap.toml`, the sign-off, in which the core (string, tap
+  tree and bit drivers) is its extracted layout (capacitance only, fingers merged by
+  `make extract`) and the other blocks are their schematics with the wire estimates between
+  blocks. CI_RUN_LINE
+
+Each cell reads "schematic / extracted", the range over trim codes 0 and 15 where a row
+asks for both and over ten fixed-seed mismatch samples where a row asks for them (DNL, INL,
+span and the output buffer's headroom). A dash is a corner that a row does not run at. The
+table is printed by `python3 -m rigtap.table` from the two runs' `spec/values.csv`.
+
+| row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| settle_rise: code 0 to 31, settled within 5 mV | <= 100 ns (stretch <= 60 ns) | 18.1..21.6 / 18.3..21.9 | 24.7..29.8 / 25.0..30.1 | 23.0..26.9 / 23.3..27.2 | 13.8..17.0 / 14.1..17.2 | 12.7..15.4 / 12.9..15.6 |
+| settle_fall: code 31 to 0, settled within 5 mV | <= 100 ns (stretch <= 60 ns) | 21.3..27.8 / 21.8..28.2 | 30.3..39.9 / 30.8..40.5 | 26.0..32.8 / 26.5..33.3 | 17.4..23.2 / 17.7..23.6 | 15.2..19.6 / 15.5..20.0 |
+| dnl_max: largest DNL over codes 1..31 | <= 0.3 LSB | 0.0287..0.0507 / 0.0214..0.0449 | 0.0285..0.0510 / 0.0214..0.0451 | 0.0282..0.0500 / 0.0210..0.0439 | 0.0291..0.0516 / 0.0217..0.0461 | 0.0288..0.0505 / 0.0215..0.0448 |
+| dnl_min: smallest DNL over codes 1..31 | >= -0.3 LSB | -0.0489..-0.0248 / -0.0455..-0.0194 | -0.0491..-0.0249 / -0.0456..-0.0192 | -0.0479..-0.0240 / -0.0445..-0.0187 | -0.0500..-0.0256 / -0.0465..-0.0198 | -0.0488..-0.0247 / -0.0454..-0.0194 |
+| inl_max: largest INL against the endpoint line | <= 0.5 LSB (stretch <= 0.25 LSB) | 0.00301..0.119 / 0.0174..0.104 | 0.00327..0.122 / 0.0180..0.107 | 0.00265..0.118 / 0.0178..0.104 | 0.00343..0.120 / 0.0171..0.106 | 0.00287..0.118 / 0.0171..0.103 |
+| inl_min: smallest INL against the endpoint line | >= -0.5 LSB (stretch >= -0.25 LSB) | -0.0808..-0.000685 / -0.0720..-0.00349 | -0.0797..-0.000343 / -0.0711..-0.00316 | -0.0797..-0.000390 / -0.0698..-0.00270 | -0.0816..-0.000788 / -0.0741..-0.00427 | -0.0813..-0.000812 / -0.0725..-0.00351 |
+| span_360: span error, trimmed once at 1.8 V 27 C, read at the corner; target 360 mV | -2..2 % | -0.803..1.03 / -0.944..1.12 | -0.942..0.946 / -1.22..1.03 | -0.787..0.995 / -0.969..1.10 | -0.806..1.08 / -0.909..1.16 | -0.676..1.14 / -0.706..1.21 |
+| span_400: span error, trimmed once at 1.8 V 27 C, read at the corner; target 400 mV | -2..2 % | -1.07..1.14 / -0.834..1.09 | -0.984..0.898 / -0.922..0.756 | -1.19..0.877 / -1.00..0.781 | -0.996..1.25 / -0.878..0.819 | -1.03..0.995 / -0.884..0.748 |
+| span_440: span error, trimmed once at 1.8 V 27 C, read at the corner; target 440 mV | -2..2 % | -0.944..0.527 / -1.07..0.726 | -0.800..0.954 / -0.935..1.12 | -1.11..0.661 / -1.18..0.768 | -0.529..0.986 / -0.735..1.13 | -0.842..0.703 / -1.08..0.755 |
+| span_360_untrimmed: printed: span error before trim (trim code 8), target 360 mV | printed % | 9.92..15.1 / 9.81..16.0 | 9.54..15.3 / 9.43..16.2 | 9.61..15.0 / 9.51..15.8 | 10.3..15.3 / 10.1..16.2 | 10.2..14.9 / 10.1..15.8 |
+| span_400_untrimmed: printed: span error before trim (trim code 8), target 400 mV | printed % | -1.07..3.58 / -1.17..4.37 | -1.41..3.77 / -1.51..4.56 | -1.35..3.47 / -1.44..4.23 | -0.768..3.74 / -0.878..4.54 | -0.787..3.43 / -0.884..4.20 |
+| span_440_untrimmed: printed: span error before trim (trim code 8), target 440 mV | printed % | -10.1..-5.83 / -10.2..-5.12 | -10.4..-5.66 / -10.5..-4.94 | -10.3..-5.94 / -10.4..-5.24 | -9.79..-5.69 / -9.89..-4.96 | -9.81..-5.98 / -9.89..-5.27 |
+| noise_1mhz: output noise at 1 MHz, code 16 | <= 50 nV/rtHz | 25.9 / 25.9 | 26.7 / 26.7 | 31.3 / 31.3 | 21.7 / 21.7 | 26.4 / 26.4 |
+| outbuf_pm: output buffer phase margin with 2 pF MIM plus 0.5 pF, worst output level | >= 55 deg | 78.7 / 78.8 | 83.6 / 83.7 | 81.8 / 81.9 | 76.3 / 76.3 | 73.7 / 73.7 |
+| refbuf_top_pm: phase margin of the span amplifier loop (string top) | >= 45 deg | 86.4 / 86.3 | 93.8 / 93.8 | 90.2 / 90.1 | 82.6 / 82.5 | 80.7 / 80.6 |
+| refbuf_ctr_pm: phase margin of the centre servo loop (string bottom) | >= 45 deg | 98.9 / 98.8 | 101 / 101 | 102 / 102 | 95.8 / 95.7 | 96.4 / 96.2 |
+| startup: from the supply reaching its value to the output settled within 5 mV | <= 20 us | 6.40 / 6.42 | 7.70 / 7.73 | 8.08 / 8.11 | 4.89 / 4.90 | 5.12 / 5.13 |
+| power: supply power at code 16, from a transient | <= 1.5 mW | 0.831 / 0.831 | - / - | - / - | - / - | - / - |
+| function_tt, function: worst \|output - ideal\| over all 32 codes | <= 1 LSB | 0.0610 / 0.0621 | 0.0491 / 0.0490 | 0.0633 / 0.0637 | 0.0592 / 0.0610 | 0.106 / 0.107 |
+| model_rise: model against transistors: half-LSB settling, code 0 to 31, trim 15 | -15..15 % | - / - | - / - | - / - | - / - | - / - |
+| model_fall: model against transistors: half-LSB settling, code 31 to 0, trim 15 | -15..15 % | - / - | - / - | - / - | - / - | - / - |
+| model_worst: printed: model's worst settling within 5 mV over all 992 code transitions | <= 100 ns | - / - | - / - | - / - | - / - | - / - |
+| outbuf_tail_headroom: output buffer tail VDS over vdsat at code 0, trim 15 | >= 0 mV | - / - | 52.4..68.9 / 49.4..69.8 | - / - | - / - | - / - |
+| outbuf_pair_headroom: output buffer input pair VDS over vdsat at code 0, trim 15, worse device | >= 0 mV | - / - | 744..768 / 743..772 | - / - | - / - | - / - |
+| outbuf_tail_current: printed: output buffer tail current at code 0 over its code-16 value, trim 15 | printed | - / - | 0.937..0.947 / 0.935..0.947 | - / - | - / - | - / - |
+| settle_rise_hump: code 0 to 31: largest excursion from the final value after the output first enters the 5 mV band | <= 2.5 mV | 0.753..1.11 / 0.829..1.11 | 0.669..1.01 / 0.707..1.01 | 0.674..0.961 / 0.712..0.978 | 0.873..1.31 / 0.912..1.32 | 0.855..1.17 / 0.989..1.31 |
+| settle_fall_hump: code 31 to 0: largest excursion from the final value after the output first enters the 5 mV band | <= 2.5 mV | 1.12..1.72 / 1.16..1.73 | 0.891..1.39 / 0.893..1.39 | 1.03..1.52 / 1.05..1.52 | 1.23..1.95 / 1.28..1.98 | 1.45..2.21 / 1.53..2.26 |
+| trim_write_settle: printed: V31 - V0 within 0.47 mV of its settled value, worst of the writes 0 -> 15, 15 -> 0, 7 -> 8 | <= 2 us | 0.439 / 0.440 | 0.574 / 0.575 | - / - | 0.323 / 0.323 | - / - |
+| trim_sweep_error: printed: V31 - V0 read 2 us after each write of a trim sweep 0..15, against the settled span | -0.47..0.47 mV | 0.00989 / 0.00961 | -0.00991 / -0.00885 | - / - | 0.0100 / 0.00982 | - / - |
+| trim_sweep_code: printed: trim code picked from the 2 us readings against the settled ones, targets 360, 400, 440 mV | <= 0 codes | 0 / 0 | 0 / 0 | - / - | 0 / 0 | - / - |
+
+Not printed by these runs: model_rise, model_fall, model_worst.
+
+The model rows (the Verilog-A model against the transistors) are not measured, because the
+model is not built yet; they stand in `signoff/pending` with the datasheet and the planted
+fault that comes with the model. Every other row of the specification is met at every
+corner on both runs. The extracted run ends SIGNOFF OPEN: the two model rows fail and are
+listed, and nothing else fails; the planted faults (bias start-up device left out, MSB bit
+driver crossed) are both caught.
+
+### Drawn core
+
+The core is 105.67 x 94.05 um (9938 um2), drawn by `layout/core.py` from unit devices that
+the kit's Magic generators write. `signoff run signoff/rigtap_core.toml` at commit 883c407:
+SIGNOFF PASS, with zero DRC errors (KLayout deck and Magic), LVS matched, the core's own
+settling row core_settle met on the extracted netlist (dacin within 1 mV after a full-scale
+code step, worst direction, loaded by the real output buffer; at most 20 ns):
+
+| corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| full-scale rise to 5 mV (<= 100 ns; stretch 60) | 17.7..20.8 ns | 24.3..29.0 | 22.9..26.4 | 13.3..16.1 | 12.4..14.6 |
-| full-scale fall to 5 mV (<= 100 ns; stretch 60) | 20.7..27.4 ns | 29.0..38.9 | 24.8..31.9 | 17.1..23.0 | 16.4..21.5 |
-| DNL (+-0.3 LSB) | -0.049..0.051 | -0.050..0.051 | -0.049..0.050 | -0.050..0.052 | -0.049..0.051 |
-| INL (+-0.5 LSB; stretch +-0.25) | -0.072..0.114 | -0.074..0.112 | -0.074..0.110 | -0.072..0.116 | -0.073..0.112 |
-| span error after trim, 360 mV (+-2 %) | -1.22..1.17 % | -1.36..1.31 | -1.19..1.30 | -1.20..1.14 | -1.22..1.03 |
-| span error after trim, 400 mV (+-2 %) | -1.13..0.42 % | -0.65..1.13 | -0.67..1.01 | -0.97..0.66 | -1.21..0.36 |
-| span error after trim, 440 mV (+-2 %) | -0.95..0.82 % | -0.87..0.75 | -1.19..0.50 | -0.82..0.77 | -1.24..0.28 |
-| output noise at 1 MHz, code 16 (<= 50 nV/rtHz) | 31.3 | 32.3 | 38.7 | 25.6 | 31.4 |
-| output buffer phase margin (>= 55 deg) | 73.5 | 78.1 | 77.2 | 70.3 | 69.4 |
-| span loop phase margin (>= 45 deg) | 61.8 | 71.4 | 66.8 | 56.3 | 53.7 |
-| centre loop phase margin (>= 45 deg) | 64.5 | 68.6 | 68.6 | 60.0 | 60.7 |
-| start-up after the supply ramp (<= 20 us) | 8.8 us | 12.9 | 12.9 | 5.3 | 5.2 |
-| supply power, code 16 (<= 1.5 mW, tt only) | 0.83 mW | | | | |
-| worst code error, all 32 codes, trim 8 (<= 1 LSB) | 0.32 LSB | 0.28 | 0.33 | 0.33 | 0.51 |
+| core_settle (ns, extracted) | 14.2 | 15.5 | 16.3 | 12.1 | 12.6 |
 
-The span error before trim (trim code 8 against each target) is printed too: 10.9..14.3 %
-for 360 mV, -0.16..2.91 % for 400 mV and -9.24..-6.45 % for 440 mV over all corners and
-samples. The model rows (model against transistors within 15 %) are not measured, because
-the Verilog-A model is not built yet. `signoff/pending` lists every open item.
+and the planted fault (two adjacent string taps swapped in the layout script) caught by LVS.
+dacin carries about 118.6 fF against the plan's 120 fF budget, buffer input included (the
+design notes say how each part was found); its extracted wiring is 15.2 fF and the whole
+core's 1181 fF, as `make extract` prints them. The top level is not drawn.
+
+![the drawn core](docs/layout.png)
+
+`docs/layout.png` is made by `make layout-picture` from build/layout/core.gds.
 
 ## Running
 
-The main job, the whole circuit stepped through all 32 codes at typical (about a minute):
+The main job, the whole circuit with the drawn core extracted, stepped through all 32 codes
+at typical (it draws and extracts the core first; about a minute):
 
     make run
 
-The tests of the measurement and trim code:
+The tests of the measurement, trim and layout-merging code:
 
     make test
 
-`make blocks CORNER=ss_cold` runs the block benches at one corner, and `make signoff` runs
-the whole sign-off (about 10 minutes on 8 cores). CI runs `bash .ci/run`.
+Other targets: `make layout` draws the core into build/layout/core.gds; `make extract`
+extracts it and merges its fingers for the whole-circuit benches; `make blocks
+CORNER=ss_cold` runs the block benches at one corner; `make crossed` runs each block's
+shortest bench at the crossed corners (outside CI); `make signoff` runs the whole-circuit
+sign-off. CI runs `bash .ci/run`: it installs what is missing, builds the layout and its
+extraction, runs `make test`, runs `signoff run` on both configurations side by side and
+prints `signoff/pending`. CI_TIME_LINE
 
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on this machine, which runs
-the benches over corners and mismatch and holds each figure to the locked limits. Only a
-run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything
-that failed is on the pending list. It also needs ngspice (45 here; CI installs Debian's
-if none is present), the SKY130 kit under `$PDK_ROOT`, and Python 3 with NumPy and pytest.
+DRC, LVS, extraction and the benches over corners and mismatch, and holds each figure to
+the locked limits. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF
+OPEN means that everything that failed is on the pending list. It also needs ngspice (45
+here; CI installs Debian's if none is present), Magic, netgen and KLayout (CI installs
+Debian's if missing), the SKY130 kit under `$PDK_ROOT`, and Python 3 with NumPy and pytest,
+plus a Python with KLayout's module for the layout script (`$PYTHON_EXE` here; CI installs
+PyPI's klayout otherwise).
 
 ## Pins
 
@@ -107,9 +167,10 @@ if none is present), the SKY130 kit under `$PDK_ROOT`, and Python 3 with NumPy a
 
 | path | content |
 |---|---|
-| netlist/ | one SPICE subcircuit a block: bias, refamp, trimsel, refbuf, string, taptree, core, outbuf and the top, rigtap |
-| bench/ | whole-circuit benches of the sign-off (plain ngspice decks); bench/blocks/ the block benches |
-| rigtap/ | measurement code: settling, DNL and INL, loop gain, noise, the trim picker and the span command bench |
-| tests/ | tests of that code; tests/cases/ holds the trim cases |
-| signoff/ | rigtap.toml, the locked limits and the pending list |
-| docs/ | design notes (failures, fixes, on-resistance sweeps) and the review table |
+| netlist/ | one SPICE subcircuit a block: bias, refamp, trimsel, refbuf, string, taptree, core, outbuf and the top, rigtap (with rigtap_open, whose loops the loop benches break) |
+| bench/ | whole-circuit benches of the sign-off (plain ngspice decks) and core_step, the core's own bench; bench/blocks/ the block benches |
+| layout/ | the drawn core: devices.tcl (unit devices from the kit's Magic generators), core.py (placement and wiring, klayout.db), picture.py (docs/layout.png) |
+| rigtap/ | measurement code: settling, DNL and INL, loop gain, noise, the trim picker, the span and trim_step command benches, the crossed corners' models, the finger merging of the extracted core (fingers.py), its wiring capacitance (wiring.py) and the results table (table.py) |
+| tests/ | tests of that code; tests/cases/ holds the trim cases, tests/faults/ the planted faults' patches |
+| signoff/ | rigtap.toml (whole circuit) and rigtap_core.toml (drawn core), their locked limits and the pending list |
+| docs/ | design notes (failures, fixes, on-resistance sweeps, crossed corners), the review table and the layout picture |

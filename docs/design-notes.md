@@ -264,7 +264,20 @@ that BSIM's vdsat is low in weak inversion; an EKV estimate of the saturation vo
   minutes of it, two thirds in the linearity and span benches with their mismatch samples).
   The trim_step rows now run at tt, ss_cold and ff_cold only, because the bench works at the
   tester's 1.8 V and 27 C and the hot and cold corners of one process gave the same figures,
-  and CI runs the two configurations side by side.
+  and CI runs the two configurations side by side. With those changes, and no other load
+  on the machine, both sign-off runs side by side took 834 s on 8 cores at commit 883c407
+  (the whole circuit 832 s, the core 111 s); sampled every 5 s, the span and linearity
+  benches held 495 and 410 of the 1270 ngspice samples, core_step 95 and settle 74. The
+  CI run that landed that commit was reported at 2272 s for the whole of .ci/run; where
+  the other 1400 s went was not found, since that run's logs are not kept.
+- dacin's total capacitance has no bench of its own. An AC current probe on dacin in
+  core_step, with the string ends held as AC ground, read 277 fF at code 0 and 415 fF at
+  code 31 at tt: it sees the tree's nets behind the closed switches and the string taps
+  as well as dacin. With the reference buffer's 200 Ohm and reservoirs in place the figure
+  fell with frequency, 2571 fF at 1 MHz, 329 fF at 1 GHz, 110 fF at 1 THz, with no plateau,
+  so no frequency isolates dacin's own net, and the probe was left out. `make extract`
+  prints dacin's extracted wiring (15.2 fF) and the core's (1181 fF); the device part stays
+  the one-off figure under "Drawn core".
 - A start-up post-processor that raises makes signoff count a crash, and a crash does not
   catch a fault. The start-up post now leaves ready_us out and names the case that never
   started.
