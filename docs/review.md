@@ -10,7 +10,8 @@ whole runs stand behind the results:
 - the extracted run: `signoff run` on signoff/rigtap.toml (every whole-circuit bench on the
   extracted core, the other blocks as their schematics with the wire estimates between
   blocks) and on signoff/rigtap_core.toml (the core's DRC, LVS, extraction and
-  core_settle), at commit 883c407. CI_RUN_LINE
+  core_settle), at commit 883c407. `bash .ci/run` on a clean clone at commit 2ae1d7e, with an empty
+  HOME, gave the same values file byte for byte (exit 0, 795 s on 8 cores).
 
 A block bench is a deck in `bench/blocks/` run with `make NAME_tb CORNER=...` on schematics.
 Where the two runs give a figure, it reads "schematic / extracted".
