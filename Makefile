@@ -3,7 +3,7 @@ CORNER ?= tt
 PYTHON ?= python3
 BLOCK_BENCHES := $(basename $(notdir $(wildcard bench/blocks/*_tb.sp)))
 
-.PHONY: all build test run blocks crossed signoff layout extract layout-picture clean $(BLOCK_BENCHES)
+.PHONY: all build test run pydeps blocks crossed signoff layout extract layout-picture clean $(BLOCK_BENCHES)
 
 all: build test
 
@@ -11,11 +11,16 @@ all: build test
 build:
 	$(PYTHON) -m compileall -q rigtap tests
 
-test:
+# the Python packages that the measurement code and its tests import, from PyPI when missing
+pydeps:
+	@$(PYTHON) -c "import numpy" 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check numpy
+	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check pytest
+
+test: pydeps
 	$(PYTHON) -m pytest -q tests
 
 # the main job: the whole circuit, with the drawn core extracted, through all 32 codes at typical
-run: extract
+run: pydeps extract
 	signoff sim signoff/rigtap.toml function --corner tt
 
 # block benches, one run folder each: make blocks CORNER=ss_cold
