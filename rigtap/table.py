@@ -1,6 +1,6 @@
 """Results table from sign-off runs, for the README and the datasheet.
 
-    python3 -m rigtap.table SCHEMATIC.csv [EXTRACTED.csv] [--config signoff/rigtap.toml]
+    python3 -m rigtap.table SCHEMATIC.csv [EXTRACTED.csv] [--config signoff/rigtap.toml] [--datasheet]
 
 reads the spec/values.csv that `signoff run` or `signoff sim` leaves, one for the run on
 the schematic and one for the run on the extracted core, and prints a Markdown table: one
@@ -8,6 +8,10 @@ line a figure of the specification (rows that judge the same figure share a line
 limit in brackets), one column a corner, each cell the range over trim codes and mismatch
 samples, schematic / extracted. A figure that a run did not print shows as "-" and is
 listed under the table, so a missing figure is never read as a met one.
+
+With --datasheet each run gets three columns instead of one per corner: the least and the
+greatest value over every corner, trim code and sample, and the typical value, the median of
+the values at tt.
 """
 
 import argparse
@@ -106,13 +110,52 @@ def table(specs, runs):
     return out, missing
 
 
+def typical(values):
+    """Median of the values at tt, or None."""
+    found = sorted(values.get("tt", []))
+    if not found:
+        return None
+    middle = len(found) // 2
+    return found[middle] if len(found) % 2 else (found[middle - 1] + found[middle]) / 2
+
+
+def datasheet_table(specs, runs, names):
+    """Markdown lines: min, typ, max of each run side by side."""
+    out = ["| row | limit | " + " | ".join(f"{name} min | {name} typ | {name} max" for name in names) + " |",
+           "|---|---|" + "---|---|---|" * len(runs)]
+    missing = []
+    for figure, name, about, limit, rows in lines(specs):
+        cells = []
+        printed = False
+        for run in runs:
+            found = next((run[row] for row in rows if any(run[row].values())), {})
+            values = [value for corner in CORNERS for value in found.get(corner, [])]
+            if values:
+                printed = True
+                typ = typical(found)
+                cells += [number(min(values)), "-" if typ is None else number(typ), number(max(values))]
+            else:
+                cells += ["-", "-", "-"]
+        if not printed:
+            missing.append(name)
+        about = about.replace("|", "\\|")
+        out.append(f"| {name}: {about} | {limit} | " + " | ".join(cells) + " |")
+    return out, missing
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("runs", nargs="+", help="values.csv of each run, schematic first")
     parser.add_argument("--config", default="signoff/rigtap.toml")
+    parser.add_argument("--datasheet", action="store_true", help="min, typ and max of each run")
+    parser.add_argument("--names", default="schematic,extracted", help="the runs' names, for --datasheet")
     args = parser.parse_args(argv)
     specs = read_specs(args.config)
-    out, missing = table(specs, [read_values(path) for path in args.runs])
+    runs = [read_values(path) for path in args.runs]
+    if args.datasheet:
+        out, missing = datasheet_table(specs, runs, args.names.split(",")[:len(runs)])
+    else:
+        out, missing = table(specs, runs)
     print("\n".join(out))
     if missing:
         print("\nNot printed by these runs: " + ", ".join(missing) + ".")

@@ -42,3 +42,13 @@ def test_numbers_keep_three_significant_figures():
     assert table.number(101.4) == "101"
     assert table.number(-1.2) == "-1.20"
     assert table.span([0.5, 0.5004]) == "0.500"
+
+
+def test_datasheet_gives_min_typical_and_max_over_every_corner_with_typical_the_median_at_tt():
+    schematic = run([("settle_rise", "tt", 18.0), ("settle_rise", "tt", 20.0), ("settle_rise", "tt", 30.0),
+                     ("settle_rise", "ss_cold", 31.0), ("settle_rise", "ff_hot", 12.0)])
+    out, missing = table.datasheet_table(SPECS, [schematic], ["schematic"])
+    assert out[0].startswith("| row | limit | schematic min | schematic typ | schematic max |")
+    line = next(line for line in out if line.startswith("| settle_rise:"))
+    assert line.endswith("| 12.0 | 20.0 | 31.0 |")
+    assert "model_rise" in missing
