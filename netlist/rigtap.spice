@@ -13,7 +13,8 @@ Xcore vdd vss rt rb ctr code0 code1 code2 code3 code4 dacin core
 Xbuf vdd vss dacin fb out ib_out outbuf
 Xcout out vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF: holds the VCO control against kickback and filters string noise
 
-* wire estimates until the core is drawn
+* wire estimates for the wires between blocks, until the top level is drawn (the core's own
+* wires come from its extraction)
 Cw_dacin dacin vss 10f $ wire estimate: tree output to buffer input, ~50 um of met2
 Cw_rt rt vss 20f $ wire estimate: reference buffer to string top, ~100 um
 Cw_rb rb vss 20f $ wire estimate: reference buffer to string bottom, ~100 um
