@@ -3,7 +3,7 @@ CORNER ?= tt
 PYTHON ?= python3
 BLOCK_BENCHES := $(basename $(notdir $(wildcard bench/blocks/*_tb.sp)))
 
-.PHONY: all build test run blocks crossed signoff layout extract layout-picture clean $(BLOCK_BENCHES)
+.PHONY: all build test run blocks crossed signoff layout extract layout-picture datasheet clean $(BLOCK_BENCHES)
 
 all: build test
 
@@ -62,6 +62,28 @@ extract: layout
 # generates docs/layout.png, the picture of the drawn core
 layout-picture: layout
 	klayout -zz -r layout/picture.py
+
+# the datasheet's curves, docs/*.png, from signoff sim runs with nominal devices, drawn by
+# rigtap.plots (outside CI; a few minutes). Each run's folder under build/datasheet/ keeps its
+# command line, and commit.txt the commit, for the curves' footers. On a shared machine:
+# make datasheet DATASHEET_JOBS=2
+DATASHEET := build/datasheet
+DATASHEET_JOBS ?= 4
+DATASHEET_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+DATASHEET_TRIMS := trim=0,15
+datasheet_sim = signoff sim signoff/rigtap.toml $(2) --samples 0 -j $(DATASHEET_JOBS) --out $(DATASHEET)/$(1)
+datasheet_run = $(call datasheet_sim,$(1),$(2)) && echo '$(call datasheet_sim,$(1),$(2))' > $(DATASHEET)/$(1)/command.txt
+
+datasheet: layout-picture extract
+	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	rm -rf $(DATASHEET) && mkdir -p $(DATASHEET)
+	$(PYTHON) -m rigtap.plots commit > $(DATASHEET)/commit.txt
+	$(call datasheet_run,levels,linearity --corner $(DATASHEET_CORNERS) --at $(DATASHEET_TRIMS))
+	$(call datasheet_run,settle,settle --corner $(DATASHEET_CORNERS) --at trim=15)
+	$(call datasheet_run,span,span --corner $(DATASHEET_CORNERS))
+	$(call datasheet_run,noise,noise --corner tt)
+	$(call datasheet_run,loops,outbuf_loop refbuf_loop --corner tt)
+	$(PYTHON) -m rigtap.plots $(DATASHEET) docs
 
 clean:
 	rm -rf build

@@ -1,4 +1,4 @@
-* Rigtap output noise at 1 MHz, code 16, trim 8, from .noise
+* Rigtap output noise at 1 MHz, code 16, trim 8, from .noise; and its spectrum for the datasheet
 .param vstart={vdd} tramp=1n trim=8
 .csparam trim={trim}
 .include bench/dut.spice
@@ -24,6 +24,14 @@ if abs(vout - ideal) < lsb
   setplot noise1
   set filetype=ascii
   write noise.raw all
+  * the output noise density from 1 kHz to 100 MHz for the datasheet's curve, a run of its
+  * own after the 1 MHz one so that noise.raw and the figures stay as they were
+  noise v(out) vref dec 10 1k 100meg
+  * the 1 MHz run made plot noise1; this one makes noise2 (the spectrum) and noise3 (integrated)
+  setplot noise2
+  set wr_singlescale
+  set wr_vecnames
+  wrdata noise_sweep.dat onoise_spectrum
 else
   echo "the output is off its level at code 16: no noise run"
 end
