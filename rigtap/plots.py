@@ -218,13 +218,16 @@ def draw_levels(run, path):
             kwargs = dict(color=COLOURS[corner], linestyle=style, linewidth=1.4 if tt else 0.8)
             if tt:
                 ax_levels.plot(codes, levels, marker=marker, markersize=3, label=f"trim {trim_code}", **kwargs)
-            ax_dnl.plot(codes[1:], dnl * 1e3, label=f"{corner}, trim {trim_code}", **kwargs)
+            ax_dnl.plot(codes[1:], dnl * 1e3, **kwargs)
             ax_inl.plot(codes, inl * 1e3, **kwargs)
     ax_levels.set(title="Output levels at tt", xlabel="code", ylabel="output (V)")
-    ax_levels.legend(loc="upper left")
+    ax_levels.add_artist(ax_levels.legend(loc="upper left", title="line style"))
+    # the corners' colours for DNL and INL, in the levels' empty corner
+    corners = [ax_levels.plot([], [], color=COLOURS[c], linewidth=1.4 if c == "tt" else 0.8, label=c)[0]
+               for c in run.corners]
+    ax_levels.legend(handles=corners, loc="lower right", title="DNL and INL at")
     ax_dnl.set(title="DNL (the specification's limit: ±300 mLSB)", ylabel="DNL (mLSB)")
     ax_inl.set(title="INL against the endpoint line (limit: ±500 mLSB)", xlabel="code", ylabel="INL (mLSB)")
-    ax_dnl.legend(ncol=2, fontsize=6, loc="upper left", bbox_to_anchor=(0, -0.02, 1, 1))
     fig.suptitle("Static transfer, every corner, nominal devices (no mismatch)", fontsize=10)
     finish(fig, run, path)
 
