@@ -135,11 +135,16 @@ The tests of the measurement, trim and layout-merging code:
 
     make test
 
+The tester's trim tool (the datasheet gives the procedure and the waits):
+
+    python3 -m rigtap.trim READINGS.csv --target 0.400
+
 Other targets: `make layout` draws the core into build/layout/core.gds; `make extract`
 extracts it and merges its fingers for the whole-circuit benches; `make blocks
 CORNER=ss_cold` runs the block benches at one corner; `make crossed` runs each block's
 shortest bench at the crossed corners (outside CI); `make signoff` runs the whole-circuit
-sign-off. CI runs `bash .ci/run`: it installs what is missing, builds the layout and its
+sign-off; `make datasheet` reruns the benches behind the datasheet's curves with nominal
+devices and redraws docs/*.png (a few minutes; CI does not run it). CI runs `bash .ci/run`: it installs what is missing, builds the layout and its
 extraction, runs `make test`, runs `signoff run` on both configurations side by side and
 prints `signoff/pending`. On a clean clone at commit 2ae1d7e it took 795 s on 8 cores.
 
@@ -150,7 +155,8 @@ DRC, LVS, extraction and the benches over corners and mismatch, and holds each f
 the locked limits. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF
 OPEN means that everything that failed is on the pending list. It also needs ngspice (45
 here; CI installs Debian's if none is present), Magic, netgen and KLayout (CI installs
-Debian's if missing), the SKY130 kit under `$PDK_ROOT`, and Python 3 with NumPy and pytest,
+Debian's if missing), the SKY130 kit under `$PDK_ROOT`, and Python 3 with NumPy and pytest (`make test` and `make run` install them
+from PyPI when they are missing; `make datasheet` installs matplotlib),
 plus a Python with KLayout's module for the layout script (`$PYTHON_EXE` here; CI installs
 PyPI's klayout otherwise).
 
@@ -171,7 +177,7 @@ PyPI's klayout otherwise).
 | netlist/ | one SPICE subcircuit a block: bias, refamp, trimsel, refbuf, string, taptree, core, outbuf and the top, rigtap (with rigtap_open, whose loops the loop benches break) |
 | bench/ | whole-circuit benches of the sign-off (plain ngspice decks) and core_step, the core's own bench; bench/blocks/ the block benches |
 | layout/ | the drawn core: devices.tcl (unit devices from the kit's Magic generators), core.py (placement and wiring, klayout.db), picture.py (docs/layout.png) |
-| rigtap/ | measurement code: settling, DNL and INL, loop gain, noise, the trim picker, the span and trim_step command benches, the crossed corners' models, the finger merging of the extracted core (fingers.py), its wiring capacitance (wiring.py) and the results table (table.py) |
-| tests/ | tests of that code; tests/cases/ holds the trim cases, tests/faults/ the planted faults' patches |
+| rigtap/ | measurement code: settling, DNL and INL, loop gain, noise, the trim picker and the tester's trim tool (trim.py), the span and trim_step command benches, the crossed corners' models, the finger merging of the extracted core (fingers.py), its wiring capacitance (wiring.py) and the results table (table.py) and the datasheet's curves (plots.py) |
+| tests/ | tests of that code; tests/cases/ holds the trim cases and the trim tool's readings files, tests/faults/ the planted faults' patches |
 | signoff/ | rigtap.toml (whole circuit) and rigtap_core.toml (drawn core), their locked limits and the pending list |
-| docs/ | design notes (failures, fixes, on-resistance sweeps, crossed corners), the review table and the layout picture |
+| docs/ | the datasheet and its curves (made by `make datasheet`), design notes (failures, fixes, on-resistance sweeps, crossed corners), the review table and the layout picture |
