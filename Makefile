@@ -7,9 +7,14 @@ BLOCK_BENCHES := $(basename $(notdir $(wildcard bench/blocks/*_tb.sp)))
 
 all: build test
 
-# nothing is compiled yet: the Python package is checked for syntax
-build:
+# the Verilog-A model (OpenVAF; a failed compile fails the build) and the Python package's syntax
+build: build/model/rigtap.osdi
 	$(PYTHON) -m compileall -q rigtap tests
+
+build/model/rigtap.osdi: model/rigtap.va
+	mkdir -p build/model
+	openvaf model/rigtap.va -o $@.tmp
+	mv $@.tmp $@
 
 test:
 	$(PYTHON) -m pytest -q tests
