@@ -356,3 +356,54 @@ against the 20 ns of core_settle, where every other case falls in about 5 ns: da
 back into the 1 mV band and is pushed out again while the buffer moves, the cliff noted
 under "Drawn core". Neither case is a locked corner, so neither is a row; both are listed
 here.
+
+## Model
+
+model/rigtap.va is the plan's equation, dv/dt = min(max((Vtarget - v)/tau, -SRfall),
+SRrise), with Vtarget from the pins and the code-to-output delay of the bit drivers and
+tree as a first-order filter on each code pin (time constant tdel/ln 2, so a fast edge
+crosses vdd/2 tdel later). The model bench (`rigtap/model.py`) sets its parameters at each
+corner from block benches of the transistors: the tree's resistance behind dacin at codes
+0 and 31 (a DC run of the core), the output buffer's slew rates and its small-step
+settling envelope, the core's delay from a code pin to dacin, and the whole circuit's DC
+levels at codes 0 and 31, trims 0 and 15. Nothing is fitted to the full-scale steps that
+the model rows judge.
+
+### The model settled up to 14 % fast (R2)
+The first bench drove the output buffer through a fixed 10 kOhm and 80 fF, as the buffer's
+own block bench does, with the 10 mV step at mid-rail. The model came out fast at every
+corner: rise and fall errors -7.8 / -9.3 % at tt and -14.2 / -12.5 % at ff_hot, 0.8 % from
+the limit. The small-step envelope depends on the source behind the buffer input (at
+ff_hot tau was 1.39 ns through 10 kOhm, 1.46 ns through 3 kOhm and 1.73 ns through 1 Ohm),
+and the tree is not 10 kOhm where a full-scale step ends: the DC run gives 0.4 to 1.0 kOhm
+behind dacin at code 0 and 1.8 to 5.5 kOhm at code 31. Each direction is now driven
+through the tree's resistance at the level where it ends, the 10 mV step ends at that
+level too, and tau is the mean of the two envelopes. The errors fell to -0.9 / -4.6 % at
+tt and -9.7 / -9.5 % at ff_hot (model bench, one corner at a time, extracted core).
+
+What the model still leaves out, seen at ff_hot: in the whole circuit the buffer input is
+still 2 to 4 mV off its level 10 to 16 ns after a rise while the reference recovers from
+the tree's kick (0.4 to 1.2 mV with the string ends held), which slows the transistors'
+rise tail; and on a fast falling input the output first kicks about 10 mV the wrong way
+and starts slewing about 1 ns after the model does. Both leave the model fast. Neither is
+modelled: the plan's model has one pole and a slew limit.
+
+### Model decks
+- Under trapezoidal integration the 992-transition run stalled for good at a code edge
+  (about 127.5 us into the run), from the 0.5 pF port capacitor on the model's ideal
+  output. The model decks integrate with Gear; with Gear, and with the capacitor removed,
+  the 992 settling times differ by at most 0.29 ns.
+- ngspice prints "singular matrix" at the model's first operating-point guess, because the
+  slew clamp leaves the state with no slope there; gmin stepping then finds the level.
+
+### The planted fault outbuf sink 1:1 makes the buffer oscillate, not only slow
+With the sink mirror written 1:1 with its bias diode (10 uA instead of 200 uA), the output
+buffer's second stage runs at a twentieth of its current and the buffer limit-cycles
+between about 1.06 and 1.23 V at the top of the range at tt; its falling slew rate, read
+from the model bench's buffer bench by hand, drops from 21.0 to 2.6 V/us. The settle bench
+then refuses the runs at tt and ss_cold (the output steps 521 mV where 470 mV is due),
+which signoff counts as an error, not a catch; only at ff_hot is settle_fall measured
+and missed (147 and 187 ns at trims 0 and 15). The fault is therefore caught on
+function_tt, which it misses by 6.3 LSB at tt. The model bench stops at its first buffer
+bench, whose output never settles, so it gives no model figure with the fault: it does
+not hide a broken buffer behind fitted parameters.
