@@ -128,7 +128,9 @@ def datasheet_table(specs, runs, names):
         cells = []
         printed = False
         for run in runs:
-            found = next((run[row] for row in rows if any(run[row].values())), {})
+            # rows of one figure print the same values; each corner from a row that has it
+            found = {corner: next((run[row][corner] for row in rows if run[row].get(corner)), [])
+                     for corner in CORNERS}
             values = [value for corner in CORNERS for value in found.get(corner, [])]
             if values:
                 printed = True

@@ -52,3 +52,10 @@ def test_datasheet_gives_min_typical_and_max_over_every_corner_with_typical_the_
     line = next(line for line in out if line.startswith("| settle_rise:"))
     assert line.endswith("| 12.0 | 20.0 | 31.0 |")
     assert "model_rise" in missing
+
+
+def test_datasheet_takes_each_corner_from_whichever_row_of_the_figure_has_it():
+    schematic = run([("function_tt", "tt", 0.06), ("function", "tt", 0.06), ("function", "ff_hot", 0.11)])
+    out, _ = table.datasheet_table(SPECS, [schematic], ["schematic"])
+    line = next(line for line in out if line.startswith("| function_tt, function:"))
+    assert line.endswith("| 0.0600 | 0.0600 | 0.110 |")

@@ -46,15 +46,14 @@ while a trim write or power-up still settles inside it (see the design notes).
 
 ## Results
 
-Two runs stand behind the table, both at commit 883c407:
+Two runs stand behind the table, both at commit e8e6211:
 
 - schematic: `signoff sim signoff/rigtap.toml` with every bench and `--schematic` (every
   block as its transistor schematic, the core without wire loads inside it);
 - extracted: `signoff run signoff/rigtap.toml`, the sign-off, in which the core (string, tap
   tree and bit drivers) is its extracted layout (capacitance only, fingers merged by
   `make extract`) and the other blocks are their schematics with the wire estimates between
-  blocks. `bash .ci/run` on a clean clone at commit 2ae1d7e, with an empty
-  HOME, gave the same values file byte for byte (exit 0, 795 s on 8 cores).
+  blocks. CI_RUN_LINE
 
 Each cell reads "schematic / extracted", the range over trim codes 0 and 15 where a row
 asks for both and over ten fixed-seed mismatch samples where a row asks for them (DNL, INL,
@@ -82,9 +81,9 @@ table is printed by `python3 -m rigtap.table` from the two runs' `spec/values.cs
 | startup: from the supply reaching its value to the output settled within 5 mV | <= 20 us | 6.40 / 6.42 | 7.70 / 7.73 | 8.08 / 8.11 | 4.89 / 4.90 | 5.12 / 5.13 |
 | power: supply power at code 16, from a transient | <= 1.5 mW | 0.831 / 0.831 | - / - | - / - | - / - | - / - |
 | function_tt, function: worst \|output - ideal\| over all 32 codes | <= 1 LSB | 0.0610 / 0.0621 | 0.0491 / 0.0490 | 0.0633 / 0.0637 | 0.0592 / 0.0610 | 0.106 / 0.107 |
-| model_rise: model against transistors: half-LSB settling, code 0 to 31, trim 15 | -15..15 % | - / - | - / - | - / - | - / - | - / - |
-| model_fall: model against transistors: half-LSB settling, code 31 to 0, trim 15 | -15..15 % | - / - | - / - | - / - | - / - | - / - |
-| model_worst: printed: model's worst settling within 5 mV over all 992 code transitions | <= 100 ns | - / - | - / - | - / - | - / - | - / - |
+| model_rise: model against transistors: half-LSB settling, code 0 to 31, trim 15 | -15..15 % | -0.440 / -0.924 | 6.63 / 6.76 | 2.12 / 1.77 | -1.93 / -2.49 | -9.25 / -9.71 |
+| model_fall: model against transistors: half-LSB settling, code 31 to 0, trim 15 | -15..15 % | -3.76 / -4.60 | -0.929 / -1.42 | -1.60 / -2.40 | -5.84 / -6.88 | -8.35 / -9.54 |
+| model_worst: printed: model's worst settling within 5 mV over all 992 code transitions | <= 100 ns | 26.8 / 27.0 | 39.6 / 39.9 | 32.2 / 32.6 | 21.9 / 22.1 | 17.9 / 18.1 |
 | outbuf_tail_headroom: output buffer tail VDS over vdsat at code 0, trim 15 | >= 0 mV | - / - | 52.4..68.9 / 49.4..69.8 | - / - | - / - | - / - |
 | outbuf_pair_headroom: output buffer input pair VDS over vdsat at code 0, trim 15, worse device | >= 0 mV | - / - | 744..768 / 743..772 | - / - | - / - | - / - |
 | outbuf_tail_current: printed: output buffer tail current at code 0 over its code-16 value, trim 15 | printed | - / - | 0.937..0.947 / 0.935..0.947 | - / - | - / - | - / - |
@@ -94,14 +93,14 @@ table is printed by `python3 -m rigtap.table` from the two runs' `spec/values.cs
 | trim_sweep_error: printed: V31 - V0 read 2 us after each write of a trim sweep 0..15, against the settled span | -0.47..0.47 mV | 0.00989 / 0.00961 | -0.00991 / -0.00885 | - / - | 0.0100 / 0.00982 | - / - |
 | trim_sweep_code: printed: trim code picked from the 2 us readings against the settled ones, targets 360, 400, 440 mV | <= 0 codes | 0 / 0 | 0 / 0 | - / - | 0 / 0 | - / - |
 
-Not printed by these runs: model_rise, model_fall, model_worst.
-
-The model rows (the Verilog-A model against the transistors) are not measured, because the
-model is not built yet; they stand in `signoff/pending` with the datasheet and the planted
-fault that comes with the model. Every other row of the specification is met at every
-corner on both runs. The extracted run ends SIGNOFF OPEN: the two model rows fail and are
-listed, and nothing else fails; the planted faults (bias start-up device left out, MSB bit
-driver crossed) are both caught.
+Every row of the specification is met at every corner on both runs, the model rows
+included: the Verilog-A model's full-scale settling agrees with the transistors' within
+10 % (limit 15 %; the model rows come from the model bench, which simulates the model and
+the transistors at the same corner). The extracted run ends SIGNOFF PASS, and its three
+planted faults are caught: the bias start-up device left out (startup), the MSB bit
+driver's outputs crossed (function_tt) and the output buffer's sink mirror written 1:1
+(function_tt). `signoff/pending` is empty. The datasheet (docs/datasheet.md) gives the same
+figures as min, typical and max.
 
 ### Drawn core
 
@@ -155,7 +154,8 @@ DRC, LVS, extraction and the benches over corners and mismatch, and holds each f
 the locked limits. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF
 OPEN means that everything that failed is on the pending list. It also needs ngspice (45
 here; CI installs Debian's if none is present), Magic, netgen and KLayout (CI installs
-Debian's if missing), the SKY130 kit under `$PDK_ROOT`, and Python 3 with NumPy and pytest (`make test` and `make run` install them
+Debian's if missing), OpenVAF for the model (neither Debian nor PyPI packages it, so CI stops
+without it), the SKY130 kit under `$PDK_ROOT`, and Python 3 with NumPy and pytest (`make test` and `make run` install them
 from PyPI when they are missing; `make datasheet` installs matplotlib),
 plus a Python with KLayout's module for the layout script (`$PYTHON_EXE` here; CI installs
 PyPI's klayout otherwise).
@@ -176,8 +176,9 @@ PyPI's klayout otherwise).
 |---|---|
 | netlist/ | one SPICE subcircuit a block: bias, refamp, trimsel, refbuf, string, taptree, core, outbuf and the top, rigtap (with rigtap_open, whose loops the loop benches break) |
 | bench/ | whole-circuit benches of the sign-off (plain ngspice decks) and core_step, the core's own bench; bench/blocks/ the block benches |
+| model/ | rigtap.va, the Verilog-A model for OpenVAF (`make build` compiles it into build/model/) |
 | layout/ | the drawn core: devices.tcl (unit devices from the kit's Magic generators), core.py (placement and wiring, klayout.db), picture.py (docs/layout.png) |
-| rigtap/ | measurement code: settling, DNL and INL, loop gain, noise, the trim picker and the tester's trim tool (trim.py), the span and trim_step command benches, the crossed corners' models, the finger merging of the extracted core (fingers.py), its wiring capacitance (wiring.py) and the results table (table.py) and the datasheet's curves (plots.py) |
+| rigtap/ | measurement code: settling, DNL and INL, loop gain, noise, the trim picker and the tester's trim tool (trim.py), the span, trim_step and model command benches (model.py, with its fits in modelfit.py), the crossed corners' models, the finger merging of the extracted core (fingers.py), its wiring capacitance (wiring.py), the results table (table.py) and the datasheet's curves (plots.py) |
 | tests/ | tests of that code; tests/cases/ holds the trim cases and the trim tool's readings files, tests/faults/ the planted faults' patches |
 | signoff/ | rigtap.toml (whole circuit) and rigtap_core.toml (drawn core), their locked limits and the pending list |
 | docs/ | the datasheet and its curves (made by `make datasheet`), design notes (failures, fixes, on-resistance sweeps, crossed corners), the review table and the layout picture |
