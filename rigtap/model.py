@@ -29,7 +29,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import modelfit, settle, transfer
+from . import modelfit, settle, span, transfer
 from .post import settle_figures
 from .spiceio import check_converged, read_wrdata
 
@@ -237,45 +237,11 @@ def core_delay(folder):
 
 # ---- 1c. offset and span ----------------------------------------------------------------
 
-LEVELS = """* Rigtap model parameters at {corner}: V(0) and V(31) at trims 0 and 15, whole circuit
-.include {header}
-.include {netlist}
-.param vstart={{vdd}} tramp=1n trim=0
-.include bench/dut.spice
-* code 0 or 31 from sel
-Vsel sel 0 0
-Bc0 c0_src 0 V = v(vdd) * (v(sel) > 15.5 ? 1 : 0)
-Bc1 c1_src 0 V = v(vdd) * (v(sel) > 15.5 ? 1 : 0)
-Bc2 c2_src 0 V = v(vdd) * (v(sel) > 15.5 ? 1 : 0)
-Bc3 c3_src 0 V = v(vdd) * (v(sel) > 15.5 ? 1 : 0)
-Bc4 c4_src 0 V = v(vdd) * (v(sel) > 15.5 ? 1 : 0)
-
-* as the other DC decks: straight to gmin stepping, the tight reltol keeps the levels within uV
-.option reltol=1e-5 noopiter
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-save v(out) v(trim_sel) v(sel)
-dc vtrimsel 0 15 15 vsel 0 31 31
-wrdata {data} v(out) v(trim_sel) v(sel)
-.endc
-.end
-"""
-
-
 def level_parameters(folder):
-    """Offset (V), span at trim 0 and 15 (V) and the span added by one trim step."""
-    wave = run("levels", folder, LEVELS, ["v(out)", "v(trim_sel)", "v(sel)"], scale=False, min_rows=4, converged=True)
-    found = {}
-    for out, trim_value, code_value in zip(wave["v(out)"], wave["v(trim_sel)"], wave["v(sel)"]):
-        key = (round(trim_value), round(code_value))
-        if abs(trim_value - key[0]) > 1e-6 or abs(code_value - key[1]) > 1e-6 or key in found:
-            raise ValueError(f"sweep point trim {trim_value}, code {code_value} is unexpected or repeated")
-        found[key] = out
-    if set(found) != {(0, 0), (0, 31), (15, 0), (15, 31)}:
-        raise ValueError(f"the DC sweep has the points {sorted(found)}, expected trims 0 and 15 at codes 0 and 31")
+    """Offset (V), span at trim 0 and 15 (V) and the span added by one trim step, from the
+    span bench's DC sweep of the whole circuit at codes 0 and 31, here at trims 0 and 15."""
+    levels = span.readings(folder, "model_levels", "", trims=(0, 15))
+    found = {(trim, code): level for trim, pair in levels.items() for code, level in zip((0, 31), pair)}
     span0 = found[(0, 31)] - found[(0, 0)]
     span15 = found[(15, 31)] - found[(15, 0)]
     offset0 = 0.5 * (found[(0, 31)] + found[(0, 0)]) - transfer.VREF

@@ -22,7 +22,7 @@ TOLERANCE = 0.02
 TESTER_VDD = 1.8
 TESTER_TEMP = 27
 
-DECK = """* Rigtap span at {what}: V(0) and V(31) at all 16 trim codes
+DECK = """* Rigtap span at {what}: V(0) and V(31) at trim codes {first} to {last} in steps of {step}
 .include {header}
 .include {netlist}
 .param vstart={{vdd}} tramp=1n trim=0
@@ -45,21 +45,26 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(out) v(trim_sel) v(sel)
-dc vtrimsel 0 15 1 vsel 0 31 31
+dc vtrimsel {first} {last} {step} vsel 0 31 31
 wrdata {data} v(out) v(trim_sel) v(sel)
 .endc
 .end
 """
 
 
-def readings(folder, what, conditions):
-    """{trim: (V(0), V(31))} from one ngspice run."""
+def readings(folder, what, conditions, trims=range(16)):
+    """{trim: (V(0), V(31))} from one ngspice run, at trim codes evenly spaced from 0 to 15
+    (every code, or 0 and 15 alone)."""
+    trims = list(trims)
+    step = trims[1] - trims[0] if len(trims) > 1 else 1
+    if trims != list(range(trims[0], trims[-1] + 1, step)) or not 0 <= trims[0] <= trims[-1] <= 15:
+        raise ValueError(f"trim codes {trims} are not evenly spaced within 0..15")
     deck = folder / f"span_{what}.sp"
     data = folder / f"span_{what}.dat"
     log = folder / f"span_{what}.log"
     deck.write_text(DECK.format(
         what=what, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-        conditions=conditions, data=data))
+        conditions=conditions, data=data, first=trims[0], last=trims[-1], step=step))
     with open(log, "w") as out:
         result = subprocess.run(["ngspice", "-b", str(deck)], stdout=out, stderr=subprocess.STDOUT)
     if result.returncode != 0:
@@ -67,11 +72,12 @@ def readings(folder, what, conditions):
     if any(line.startswith("Error") for line in log.read_text().splitlines()):
         raise RuntimeError(f"ngspice reported an error on {deck}, see {log}")
     check_converged(log)
-    return pairs(read_wrdata(data, ["v(out)", "v(trim_sel)", "v(sel)"], min_rows=32))
+    return pairs(read_wrdata(data, ["v(out)", "v(trim_sel)", "v(sel)"], min_rows=2 * len(trims)), trims)
 
 
-def pairs(table):
+def pairs(table, trims=range(16)):
     """{trim: (V(0), V(31))} from a sweep table, matched by the swept values themselves."""
+    trims = list(trims)
     found = {}
     for out, trim_value, code_value in zip(table["v(out)"], table["v(trim_sel)"], table["v(sel)"]):
         trim_code, code = round(trim_value), round(code_value)
@@ -80,10 +86,10 @@ def pairs(table):
         if (trim_code, code) in found:
             raise RuntimeError(f"trim {trim_code}, code {code} appears twice in the sweep")
         found[(trim_code, code)] = out
-    missing = [(t, c) for t in range(16) for c in (0, 31) if (t, c) not in found]
-    if missing or len(found) != 32:
-        raise RuntimeError(f"the sweep misses trim and code {missing}")
-    return {t: (found[(t, 0)], found[(t, 31)]) for t in range(16)}
+    missing = [(t, c) for t in trims for c in (0, 31) if (t, c) not in found]
+    if missing or len(found) != 2 * len(trims):
+        raise RuntimeError(f"the sweep misses trim and code {missing}, or holds others")
+    return {t: (found[(t, 0)], found[(t, 31)]) for t in trims}
 
 
 def figures(tester, corner):

@@ -309,6 +309,17 @@ def test_span_pairs_refuse_a_damaged_sweep(damage):
         span.pairs(table)
 
 
+def test_span_pairs_at_trims_0_and_15_alone_as_the_model_bench_reads_them():
+    from rigtap import span
+    full = span_sweep()
+    keep = np.isin(full["v(trim_sel)"], (0.0, 15.0))
+    pairs = span.pairs({name: values[keep] for name, values in full.items()}, trims=(0, 15))
+    assert sorted(pairs) == [0, 15]
+    assert pairs[15] == pytest.approx((0.715, 1.115))
+    with pytest.raises(RuntimeError):
+        span.pairs(full, trims=(0, 15))   # a sweep with other trim codes in it
+
+
 def test_span_trimmed_at_tester_read_at_corner():
     from rigtap import span
     tester = {code: (0.7, 0.7 + 0.330 + code * 0.140 / 15) for code in range(16)}
