@@ -24,6 +24,9 @@ estimates; from there on the core is the extracted layout unless a figure says o
   "Tail headroom at the floor").
 - The string is drawn as two columns with the tree between them, not one column, and every
   tree gate is drawn in fingers (see "Drawn core").
+- The model's tau comes from the output buffer's settling envelope after 10 mV steps that
+  end at each full-scale level, driven through the tree's resistance at that level, not
+  from one small step at mid-rail (see "Model").
 
 ## Whole circuit
 
