@@ -53,7 +53,9 @@ Two runs stand behind the table, both at commit e8e6211:
 - extracted: `signoff run signoff/rigtap.toml`, the sign-off, in which the core (string, tap
   tree and bit drivers) is its extracted layout (capacitance only, fingers merged by
   `make extract`) and the other blocks are their schematics with the wire estimates between
-  blocks. CI_RUN_LINE
+  blocks. `bash .ci/run` on a clean clone at commit 6ddd5dd, with an empty
+  HOME, gave the same values file byte for byte (exit 0, 1205 s on 8 cores; both
+  configurations SIGNOFF PASS).
 
 Each cell reads "schematic / extracted", the range over trim codes 0 and 15 where a row
 asks for both and over ten fixed-seed mismatch samples where a row asks for them (DNL, INL,
@@ -105,7 +107,8 @@ figures as min, typical and max.
 ### Drawn core
 
 The core is 105.67 x 94.05 um (9938 um2), drawn by `layout/core.py` from unit devices that
-the kit's Magic generators write. `signoff run signoff/rigtap_core.toml` at commit 883c407:
+the kit's Magic generators write. `signoff run signoff/rigtap_core.toml` in the CI run at commit 6ddd5dd (the same figures as
+at 883c407):
 SIGNOFF PASS, with zero DRC errors (KLayout deck and Magic), LVS matched, the core's own
 settling row core_settle met on the extracted netlist (dacin within 1 mV after a full-scale
 code step, worst direction, loaded by the real output buffer; at most 20 ns):
@@ -145,7 +148,8 @@ shortest bench at the crossed corners (outside CI); `make signoff` runs the whol
 sign-off; `make datasheet` reruns the benches behind the datasheet's curves with nominal
 devices and redraws docs/*.png (a few minutes; CI does not run it). CI runs `bash .ci/run`: it installs what is missing, builds the layout and its
 extraction, runs `make test`, runs `signoff run` on both configurations side by side and
-prints `signoff/pending`. On a clean clone at commit 2ae1d7e it took 795 s on 8 cores.
+prints `signoff/pending`. On a clean clone at commit 6ddd5dd it took 1205 s on 8 cores (795 s at 2ae1d7e, before
+the model bench).
 
 ## Tools
 

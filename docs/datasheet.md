@@ -59,7 +59,8 @@ side by side:
   e8e6211: every block as its transistor schematic, the core without wire loads inside it;
 - extracted: `signoff run signoff/rigtap.toml` at commit e8e6211, the sign-off: the core as
   its extracted layout (capacitance only), the other blocks as schematics with wire
-  estimates between blocks. CI_RUN_SHORT
+  estimates between blocks. `bash .ci/run` on a clean clone at commit
+  6ddd5dd gave the same values.
 
 A limit in brackets is a stretch goal, printed and not required; "printed" rows have no
 limit. A dash is a run that does not measure that row. The table is printed by
@@ -166,7 +167,7 @@ The full-scale fall is the slowest of all 992 code transitions at every corner.
 ## Layout
 
 The drawn core (string, tap tree and bit drivers) is 105.67 x 94.05 um, 9938 um2, with zero
-DRC errors (KLayout's deck and Magic) and an LVS match in `signoff run signoff/rigtap_core.toml` (RUN_CORE_COMMIT).
+DRC errors (KLayout's deck and Magic) and an LVS match in `signoff run signoff/rigtap_core.toml` (the CI run at commit 6ddd5dd).
 
 ![the drawn core](layout.png)
 

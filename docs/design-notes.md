@@ -273,7 +273,8 @@ that BSIM's vdsat is low in weak inversion; an EKV estimate of the saturation vo
   benches held 495 and 410 of the 1270 ngspice samples, core_step 95 and settle 74. The
   CI run that landed that commit was reported at 2272 s for the whole of .ci/run; where
   the other 1400 s went was not found, since that run's logs are not kept. `bash .ci/run`
-  on a clean clone at commit 2ae1d7e, alone on the machine, took 795 s.
+  on a clean clone at commit 2ae1d7e, alone on the machine, took 795 s; at 6ddd5dd, with
+  the model bench at every corner, 1205 s.
 - dacin's total capacitance has no bench of its own. An AC current probe on dacin in
   core_step, with the string ends held as AC ground, read 277 fF at code 0 and 415 fF at
   code 31 at tt: it sees the tree's nets behind the closed switches and the string taps

@@ -12,7 +12,9 @@ whole runs stand behind the results:
   extracted core, the other blocks as their schematics with the wire estimates between
   blocks) at commit e8e6211, whose transistor rows gave the same values file byte for byte
   as the run at 883c407 before the model was added; and `signoff run` on
-  signoff/rigtap_core.toml (the core's DRC, LVS, extraction and core_settle). CI_RUN_LINE
+  signoff/rigtap_core.toml (the core's DRC, LVS, extraction and core_settle). `bash .ci/run` on a clean clone at commit 6ddd5dd, with an empty
+  HOME, gave the same values file byte for byte (exit 0, 1205 s on 8 cores; both
+  configurations SIGNOFF PASS).
 
 A block bench is a deck in `bench/blocks/` run with `make NAME_tb CORNER=...` on schematics.
 Where the two runs give a figure, it reads "schematic / extracted".
