@@ -20,4 +20,8 @@ Cw_rt rt vss 20f $ wire estimate: reference buffer to string top, ~100 um
 Cw_rb rb vss 20f $ wire estimate: reference buffer to string bottom, ~100 um
 Cw_ctr ctr vss 20f $ wire estimate: string centre to servo input, ~100 um
 Cw_out out vss 30f $ wire estimate: buffer output to capacitor and pin
+Cw_ib_top ib_top vss 20f $ wire estimate: bias cell to A_top, ~100 um
+Cw_ib_ctr ib_ctr vss 20f $ wire estimate: bias cell to A_ctr, ~100 um
+Cw_ib_out ib_out vss 30f $ wire estimate: bias cell to the output buffer, ~150 um
+Cw_vref vref vss 30f $ wire estimate: vref pin to both reference amplifiers, ~150 um
 .ends rigtap_open
