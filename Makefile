@@ -69,11 +69,11 @@ extract: layout
 	@echo "extracted wiring capacitance (the plan's dacin budget is 120 fF with the buffer input):"
 	$(PYTHON) -m rigtap.wiring build/extracted/core.spice dacin
 
-# generates docs/layout.png, the picture of the drawn core
+# generates doc/layout.png, the picture of the drawn core
 layout-picture: layout
 	klayout -zz -r layout/picture.py
 
-# the datasheet's curves, docs/*.png, from signoff sim runs with nominal devices, drawn by
+# the datasheet's curves, doc/*.png, from signoff sim runs with nominal devices, drawn by
 # rigtap.plots (outside CI; a few minutes). Each run's folder under build/datasheet/ keeps its
 # command line, and commit.txt the commit, for the curves' footers. On a shared machine:
 # make datasheet DATASHEET_JOBS=2
@@ -93,7 +93,7 @@ datasheet: pydeps layout-picture extract
 	$(call datasheet_run,span,span --corner $(DATASHEET_CORNERS))
 	$(call datasheet_run,noise,noise --corner tt)
 	$(call datasheet_run,loops,outbuf_loop refbuf_loop --corner tt)
-	$(PYTHON) -m rigtap.plots $(DATASHEET) docs
+	$(PYTHON) -m rigtap.plots $(DATASHEET) doc
 
 clean:
 	rm -rf build

@@ -1,5 +1,5 @@
 # Rigtap core: a PNG of build/layout/core.gds for the documentation.
-# Run from the project root: klayout -zz -r layout/picture.py (writes docs/layout.png)
+# Run from the project root: klayout -zz -r layout/picture.py (writes doc/layout.png)
 import pya
 
 view = pya.LayoutView()
@@ -21,4 +21,4 @@ while not it.at_end():
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.zoom_fit()
-view.save_image("docs/layout.png", 900, 920)
+view.save_image("doc/layout.png", 900, 920)

@@ -1,7 +1,7 @@
-"""The datasheet's curves (docs/*.png) from the run folders that `make datasheet` leaves.
+"""The datasheet's curves (doc/*.png) from the run folders that `make datasheet` leaves.
 
     python3 -m rigtap.plots commit           the commit to name in the footers
-    python3 -m rigtap.plots BUILD DOCS       draws the curves from BUILD into DOCS
+    python3 -m rigtap.plots BUILD DOC        draws the curves from BUILD into DOC
 
 BUILD holds commit.txt and one `signoff sim --out` folder for each group of runs (levels,
 settle, span, noise, loops), each with the command line that made it in command.txt. Every
@@ -34,10 +34,10 @@ LOOP_NAMES = {"buf": "output buffer", "top": "span amplifier (rt)", "ctr": "cent
 
 def commit():
     """Short commit of the project, with "+changes" when the tree differs from it. The
-    curves themselves (docs/*.png) are what a datasheet run writes, so they do not count."""
+    curves themselves (doc/*.png) are what a datasheet run writes, so they do not count."""
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
                           text=True, check=True).stdout.strip()
-    status = subprocess.run(["git", "status", "--porcelain", "--", ".", ":!docs/*.png"],
+    status = subprocess.run(["git", "status", "--porcelain", "--", ".", ":!doc/*.png"],
                             capture_output=True, text=True, check=True).stdout
     return head + ("+changes" if status.strip() else "")
 
@@ -379,15 +379,15 @@ def draw_loops(run, path, corner="tt"):
     finish(fig, run, path)
 
 
-def draw_all(build, docs):
-    build, docs = Path(build), Path(docs)
-    draw_levels(Run(build / "levels"), docs / "levels.png")
+def draw_all(build, doc):
+    build, doc = Path(build), Path(doc)
+    draw_levels(Run(build / "levels"), doc / "levels.png")
     steps = Run(build / "settle")
-    draw_steps(steps, docs / "steps.png")
-    draw_reference_kick(steps, docs / "reference_kick.png")
-    draw_span(Run(build / "span"), docs / "span.png")
-    draw_noise(Run(build / "noise"), docs / "noise.png")
-    draw_loops(Run(build / "loops"), docs / "loops.png")
+    draw_steps(steps, doc / "steps.png")
+    draw_reference_kick(steps, doc / "reference_kick.png")
+    draw_span(Run(build / "span"), doc / "span.png")
+    draw_noise(Run(build / "noise"), doc / "noise.png")
+    draw_loops(Run(build / "loops"), doc / "loops.png")
 
 
 def main(argv):
@@ -396,7 +396,7 @@ def main(argv):
     elif len(argv) == 3:
         draw_all(argv[1], argv[2])
     else:
-        raise SystemExit("usage: python3 -m rigtap.plots commit | BUILD DOCS")
+        raise SystemExit("usage: python3 -m rigtap.plots commit | BUILD DOC")
 
 
 if __name__ == "__main__":

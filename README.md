@@ -101,7 +101,7 @@ included: the Verilog-A model's full-scale settling agrees with the transistors'
 the transistors at the same corner). The extracted run ends SIGNOFF PASS, and its three
 planted faults are caught: the bias start-up device left out (startup), the MSB bit
 driver's outputs crossed (function_tt) and the output buffer's sink mirror written 1:1
-(function_tt). `signoff/pending` is empty. The datasheet (docs/datasheet.md) gives the same
+(function_tt). `signoff/pending` is empty. The datasheet gives the same
 figures as min, typical and max.
 
 ### Drawn core
@@ -122,9 +122,9 @@ dacin carries about 118.6 fF against the plan's 120 fF budget, buffer input incl
 design notes say how each part was found); its extracted wiring is 15.2 fF and the whole
 core's 1181 fF, as `make extract` prints them. The top level is not drawn.
 
-![the drawn core](docs/layout.png)
+![the drawn core](doc/layout.png)
 
-`docs/layout.png` is made by `make layout-picture` from build/layout/core.gds.
+`doc/layout.png` is made by `make layout-picture` from build/layout/core.gds.
 
 ## Running
 
@@ -146,7 +146,7 @@ extracts it and merges its fingers for the whole-circuit benches; `make blocks
 CORNER=ss_cold` runs the block benches at one corner; `make crossed` runs each block's
 shortest bench at the crossed corners (outside CI); `make signoff` runs the whole-circuit
 sign-off; `make datasheet` reruns the benches behind the datasheet's curves with nominal
-devices and redraws docs/*.png (a few minutes; CI does not run it). CI runs `bash .ci/run`: it installs what is missing, builds the layout and its
+devices and redraws doc/*.png (a few minutes; CI does not run it). CI runs `bash .ci/run`: it installs what is missing, builds the layout and its
 extraction, runs `make test`, runs `signoff run` on both configurations side by side and
 prints `signoff/pending`. On a clean clone at commit 6ddd5dd it took 1205 s on 8 cores (795 s at 2ae1d7e, before
 the model bench).
@@ -181,8 +181,8 @@ PyPI's klayout otherwise).
 | netlist/ | one SPICE subcircuit a block: bias, refamp, trimsel, refbuf, string, taptree, core, outbuf and the top, rigtap (with rigtap_open, whose loops the loop benches break) |
 | bench/ | whole-circuit benches of the sign-off (plain ngspice decks) and core_step, the core's own bench; bench/blocks/ the block benches |
 | model/ | rigtap.va, the Verilog-A model for OpenVAF (`make build` compiles it into build/model/) |
-| layout/ | the drawn core: devices.tcl (unit devices from the kit's Magic generators), core.py (placement and wiring, klayout.db), picture.py (docs/layout.png) |
+| layout/ | the drawn core: devices.tcl (unit devices from the kit's Magic generators), core.py (placement and wiring, klayout.db), picture.py (doc/layout.png) |
 | rigtap/ | measurement code: settling, DNL and INL, loop gain, noise, the trim picker and the tester's trim tool (trim.py), the span, trim_step and model command benches (model.py, with its fits in modelfit.py), the crossed corners' models, the finger merging of the extracted core (fingers.py), its wiring capacitance (wiring.py), the results table (table.py) and the datasheet's curves (plots.py) |
 | tests/ | tests of that code; tests/cases/ holds the trim cases and the trim tool's readings files, tests/faults/ the planted faults' patches |
 | signoff/ | rigtap.toml (whole circuit) and rigtap_core.toml (drawn core), their locked limits and the pending list |
-| docs/ | the datasheet and its curves (made by `make datasheet`), design notes (failures, fixes, on-resistance sweeps, crossed corners), the review table and the layout picture |
+| doc/ | the datasheet and its curves (made by `make datasheet`), design notes (failures, fixes, on-resistance sweeps, crossed corners), the review table and the layout picture |

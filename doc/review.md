@@ -23,7 +23,7 @@ Where the two runs give a figure, it reads "schematic / extracted".
 |---|---|---|---|
 | R1 | output-buffer slew rate and bandwidth are one knob | settle and outbuf_loop at every corner; fu and SR from outbuf_tb and outbuf_loop_tb at every corner | met: settling within 39.9 / 40.5 ns (worst ss_cold fall); phase margin 73.7..83.6 / 73.7..83.7 deg. outbuf_tb: SR 25.4..33.5 V/us rising and 18.9..23.2 falling; fu 36..55 MHz over the corners with an ideal 10 uA bias. In the whole circuit the real bias gives the tail about 28 uA instead of 40, and fu is about 35 MHz at ss_cold, under the plan's 40 MHz; settling holds |
 | R2 | the linear tail is not 1/wu; a model fitted from bandwidth settles fast | model rows at every corner, tau from the small-step settling envelope, the fit's inputs printed by the model bench | met on the extracted run: model against transistors -9.7..+6.8 % rising and -9.5..-1.4 % falling (limit 15 %), worst at ff_hot. tau came from the envelope of 10 mV steps; driven through a fixed 10 kOhm the model was up to 14.2 % fast, and through the tree's resistance at each end level (0.4..5.5 kOhm, from a DC run of the core) it is within 10 % (design notes, "Model"). The model still leaves out the reference's recovery and the buffer's first wrong-way kick on a fall |
-| R3 | A_ctr must sink the string current and the tree's kick | refbuf_tb kick and recovery; settle at trims 0 and 15 at every corner; refbuf_loop with the reservoirs | met: 17 pF reservoirs, kick 3.8 mV on rb and 4.0 mV on rt at tt, back within 1 mV in 18.1 and 15.6 ns (refbuf_tb); every settle row met on both runs; both loops >= 80.7 / 80.6 deg. The plot of rt and rb during the fall at every corner, trim 15, is docs/reference_kick.png (`make datasheet`, nominal devices, extracted core, commit 448627c): rb peaks at +11.6 mV and rt at +6.2 mV (ff_hot) within 2 ns of the edge, both are back near their levels in 20 to 30 ns, and rb then dips by up to 1.4 mV near 60 ns; the settle bench prints both kicks too |
+| R3 | A_ctr must sink the string current and the tree's kick | refbuf_tb kick and recovery; settle at trims 0 and 15 at every corner; refbuf_loop with the reservoirs | met: 17 pF reservoirs, kick 3.8 mV on rb and 4.0 mV on rt at tt, back within 1 mV in 18.1 and 15.6 ns (refbuf_tb); every settle row met on both runs; both loops >= 80.7 / 80.6 deg. The plot of rt and rb during the fall at every corner, trim 15, is doc/reference_kick.png (`make datasheet`, nominal devices, extracted core, commit 448627c): rb peaks at +11.6 mV and rt at +6.2 mV (ff_hot) within 2 ns of the edge, both are back near their levels in 20 to 30 ns, and rb then dips by up to 1.4 mV near 60 ns; the settle bench prints both kicks too |
 | R4 | falling slew is set by the output buffer's sink | outbuf sink 200 uA; settle_fall at every corner; the planted fault outbuf sink 1:1 | met: fall within 39.9 / 40.5 ns. The planted fault outbuf sink 1:1 is caught on function_tt (6.3 LSB at tt; the whole sign-off's fault check passes). It does more than slow the fall: the buffer limit-cycles near the top of the range, so the settle bench refuses the runs at tt and ss_cold. Model fall figure at tt: 26.9 ns (sr_fall 21.0 V/us) without the fault; with it the model bench stops at its output-buffer bench, whose output never settles, and gives no figure, while that bench's fall slew read by hand is 2.6 V/us (design notes) |
 | R5 | the tree RC has no capacitance line | dacin budget; core_step on the extracted core at every corner | met with no margin: about 118.6 fF on dacin against 120 fF (63.9 fF tree devices and wiring from a one-off AC run on the extracted core at tt, which no committed bench repeats; 44.7 fF buffer input from outbuf_tb; the 10 fF wire estimate to the buffer). Of the 63.9 fF, 15.2 fF is dacin's extracted wiring, which `make extract` prints with the core's total wiring (1181 fF). No bench prints the total: an AC probe on dacin sees the tree's nets behind the closed switches as well (design notes); core_step 12.1..16.3 ns against 20 (rigtap_core run) |
 | R6 | the noise budget left out A_ctr's flicker | noise at every corner with the three largest contributors | met: 21.7..31.3 / 21.7..31.3 nV/rtHz (ss_hot worst); the copy of the string in the centre sense removed the ladder, A_top and string from code 16 |
