@@ -34,30 +34,17 @@ meas tran a_vdsat find @m.xdut.xopen.xbuf.xm1a.msky130_fd_pr__nfet_01v8_lvt[vdsa
 meas tran b_vds find @m.xdut.xopen.xbuf.xm1b.msky130_fd_pr__nfet_01v8_lvt[vds] at=$&t0
 meas tran b_vdsat find @m.xdut.xopen.xbuf.xm1b.msky130_fd_pr__nfet_01v8_lvt[vdsat] at=$&t0
 
-* margins over saturation
-let tail_margin_mv = 1000*(tail_vds - tail_vdsat)
-let pair_margin_mv = 1000*(a_vds - a_vdsat)
-if b_vds - b_vdsat < a_vds - a_vdsat
-  let pair_margin_mv = 1000*(b_vds - b_vdsat)
-end
-let tail_current_ratio = tail_id0/tail_id16
-let tail_vds_mv = 1000*tail_vds
-let tail_vdsat_mv = 1000*tail_vdsat
-let tail_code0_ua = 1e6*tail_id0
-let tail_code16_ua = 1e6*tail_id16
-echo "out_code0_v $&out0 out_code16_v $&out16"
-echo "tail_vds_mv $&tail_vds_mv tail_vdsat_mv $&tail_vdsat_mv tail_code0_ua $&tail_code0_ua tail_code16_ua $&tail_code16_ua"
-
-* figures only from a circuit at its own levels
-let lsb = (0.330 + trim * 0.140 / 15) / 31
-let ideal0 = 0.9 - 15.5 * lsb
-let ideal16 = 0.9 + 0.5 * lsb
-if abs(out0 - ideal0) < lsb & abs(out16 - ideal16) < lsb
-  echo "tail_margin_mv = $&tail_margin_mv"
-  echo "pair_margin_mv = $&pair_margin_mv"
-  echo "tail_current_ratio = $&tail_current_ratio"
-else
-  echo "the output is off its levels at codes 0 and 16: no headroom figures"
-end
+* operating point for the post: margins, the worse pair device and the level check
+echo "trim $&trim" > headroom.txt
+echo "out0 $&out0" >> headroom.txt
+echo "out16 $&out16" >> headroom.txt
+echo "tail_vds $&tail_vds" >> headroom.txt
+echo "tail_vdsat $&tail_vdsat" >> headroom.txt
+echo "tail_id0 $&tail_id0" >> headroom.txt
+echo "tail_id16 $&tail_id16" >> headroom.txt
+echo "a_vds $&a_vds" >> headroom.txt
+echo "a_vdsat $&a_vdsat" >> headroom.txt
+echo "b_vds $&b_vds" >> headroom.txt
+echo "b_vdsat $&b_vdsat" >> headroom.txt
 .endc
 .end

@@ -376,7 +376,7 @@ def model_sweep(folder, parameters):
     wave = run_model(folder, "sweep", codes, FIRST_EDGE, SLOT, tend, TMAX_SWEEP, parameters)
     settled = modelfit.transition_settling(wave["time"], wave["v(out)"], codes, FIRST_EDGE, SLOT, 0.5 * EDGE, TOLERANCE)
     modelfit.check_all_pairs([(a, b) for a, b, _ in settled])
-    a, b, worst = max(settled, key=lambda item: item[2])
+    a, b, worst = modelfit.slowest_transition(settled)
     return {"transitions": len(settled), "worst": worst, "from": a, "to": b}
 
 

@@ -116,3 +116,10 @@ def transition_settling(time, value, sequence, first_edge, slot, edge_mid, toler
         seconds = settle.settling_time(time, value, start + edge_mid, tolerance, stop)
         result.append((a, b, seconds))
     return result
+
+
+def slowest_transition(settled):
+    """(from, to, seconds) of the slowest of [(from, to, seconds)]; a tie goes to the first."""
+    if not settled:
+        raise ValueError("no transitions to compare")
+    return max(settled, key=lambda item: item[2])

@@ -57,6 +57,58 @@ def settle_figures(folder):
     return figures
 
 
+CORE_TOLERANCE = 1e-3
+CORE_STEP = 0.470       # dacin's full-scale step with the string ends at the trim-15 levels
+
+
+def core_step_figures(folder):
+    """settle_rise_ns and settle_fall_ns of dacin after the code 0 -> 31 -> 0 steps of the
+    core alone, within 1 mV of its value 2 ns before the next edge, and settle_ns, the
+    slower direction."""
+    wave = read_wrdata(folder / "core_step.dat", ["v(dacin)"], min_rows=1000)
+    times = edges(folder / "core_step.edges")
+    time, dacin = wave["time"], wave["v(dacin)"]
+    ends = {"rise": times["fall"] - 2e-9, "fall": times["end"] - 2e-9}
+    step = np.interp(ends["rise"], time, dacin) - np.interp(ends["fall"], time, dacin)
+    if abs(step / CORE_STEP - 1) > 0.1:
+        raise ValueError(f"dacin stepped {step * 1e3:.1f} mV, expected about {CORE_STEP * 1e3:.0f} mV")
+    settling = {name: settle.settling_time(time, dacin, times[name], CORE_TOLERANCE, ends[name]) * 1e9
+                for name in ("rise", "fall")}
+    worse, slowest = settle.slowest(settling)
+    print(f"worse direction: {worse}")
+    return {"settle_rise_ns": settling["rise"], "settle_fall_ns": settling["fall"], "settle_ns": slowest}
+
+
+def least_saturated(devices):
+    """(name, VDS - vdsat in volts) of the device nearest the edge of saturation, from
+    {name: (vds, vdsat)}; a tie goes to the first."""
+    if not devices:
+        raise ValueError("no devices to compare")
+    margins = {name: vds - vdsat for name, (vds, vdsat) in devices.items()}
+    name = min(margins, key=lambda key: margins[key])
+    return name, margins[name]
+
+
+def headroom_figures(folder):
+    """The output buffer's tail and worse pair device at the 0.665 V floor: VDS over vdsat at
+    code 0, and the tail current at codes 0 and 16, from the whole circuit's operating point.
+    A circuit whose output is off its code 0 or code 16 level gives no figure."""
+    values = edges(folder / "headroom.txt")
+    trim = int(values["trim"])
+    lsb = transfer.span(trim) / 31
+    for code in (0, 16):
+        if abs(values[f"out{code}"] - transfer.level(code, trim)) >= lsb:
+            print(f"the output is at {values[f'out{code}']:.4f} V at code {code}, off its level: no headroom figures")
+            return {}
+    device, pair_margin = least_saturated({"m1a": (values["a_vds"], values["a_vdsat"]),
+                                           "m1b": (values["b_vds"], values["b_vdsat"])})
+    print(f"worse pair device: {device}")
+    return {"tail_margin_mv": (values["tail_vds"] - values["tail_vdsat"]) * 1e3,
+            "pair_margin_mv": pair_margin * 1e3,
+            "tail_current_ratio": values["tail_id0"] / values["tail_id16"],
+            "tail_code0_ua": values["tail_id0"] * 1e6, "tail_code16_ua": values["tail_id16"] * 1e6}
+
+
 def startup_case(time, value, ramp, code, trim, end):
     """Seconds from the end of the ramp to the output within 5 mV for good, or None with
     the reason when the output ends off its level or has not settled by the end."""
@@ -239,7 +291,7 @@ def noise_figures(folder):
 
 def main(argv):
     if len(argv) < 2:
-        raise SystemExit("usage: python3 -m rigtap.post settle|startup|linearity|function|noise|loop ...")
+        raise SystemExit("usage: python3 -m rigtap.post settle|core_step|startup|headroom|linearity|function|noise|loop ...")
     folder = run_dir()
     kind = argv[1]
     if kind == "settle":
@@ -248,6 +300,10 @@ def main(argv):
         figures, problems = startup_figures(folder)
         for problem in problems:
             print(f"not ready: {problem}")
+    elif kind == "core_step":
+        figures = core_step_figures(folder)
+    elif kind == "headroom":
+        figures = headroom_figures(folder)
     elif kind == "linearity":
         figures = linearity_figures(folder)
     elif kind == "function":

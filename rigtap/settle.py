@@ -7,6 +7,14 @@ class NotSettled(ValueError):
     """The waveform is still outside the band late in the window."""
 
 
+def slowest(times):
+    """(name, seconds) of the longest of {name: settling seconds}; a tie goes to the first."""
+    if not times:
+        raise ValueError("no settling times to compare")
+    name = max(times, key=lambda key: times[key])
+    return name, times[name]
+
+
 def settling_time(time, value, t_edge, tolerance, t_end=None, hold=0.2, final=None):
     """Time from t_edge until the waveform stays within tolerance of its final value.
 
