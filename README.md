@@ -44,6 +44,9 @@ capacitive copy of the string (31/64 of rt and 33/64 of rb, the centre tap's own
 instead of the centre tap itself, so that the tree's charge stays outside the fast loop
 while a trim write or power-up still settles inside it (see the design notes).
 
+Rigtap has no clocked logic. The code and trim pins are static levels that steer
+transmission gates, so the project has no Icarus reset test and no OpenROAD run.
+
 ## Results
 
 Two runs stand behind the table, both at commit e8e6211:
