@@ -2,10 +2,13 @@
 
 These notes keep every design failure we met, with its cause and its fix, and the few
 tables that the reviews ask for. All figures come from ngspice 45 with the SKY130
-continuous models. A block-bench figure names its deck under `bench/blocks/` and the
-corner (run with `make NAME_tb CORNER=...`); a whole-circuit figure names its bench in
+continuous models. A block-bench figure names its make target (`make NAME_tb CORNER=...`,
+a deck under `bench/blocks/` that simulates schematics) and a commit. Figures of the blocks
+as they are now were run at commit 1dda17b. A figure of an earlier state names the commit
+that recorded it, and the commit whose rerun gives it again where one was found; otherwise
+the commit of the run is not recorded. A whole-circuit figure names its bench in
 `signoff/rigtap.toml` and the corner (run with
-`signoff sim signoff/rigtap.toml BENCH --corner ...`). Block benches simulate schematics.
+`signoff sim signoff/rigtap.toml BENCH --corner ...`).
 Whole-circuit figures up to the section "Drawn core" come from the schematic core with wire
 estimates; from there on the core is the extracted layout unless a figure says otherwise.
 
@@ -32,14 +35,16 @@ estimates; from there on the core is the extracted layout unless a figure says o
 
 ### Full-scale fall took 78 ns at typical
 The first assembled circuit settled in 54 ns rising and 78 ns falling at tt, trim 15
-(settle bench), against 19 and 34 ns for the output buffer alone. Saving rb, rt, ctr and
-dacin showed the cause. A full-scale code step reconnects every node of the tap tree to a
-tap far from its old one, and that charge lands on the string: ctr dipped 26 mV on the rise
-and rose 20 mV on the fall. The centre servo (A_ctr, 5.6 MHz) took this as a real error
-and moved rb by up to 22 mV, which reached code 0 one to one. The same loop showed 45.8
-degrees of phase margin in the whole circuit (refbuf_loop, tt) against 70 degrees on the
-block bench, because the tree's capacitance on every tap puts the string's distributed RC
-inside the loop.
+(settle bench), against 19 and 34 ns for the output buffer alone (make outbuf_tb CORNER=tt,
+recorded at commit 4b1f70f, and a rerun at that commit gives 19.0 and 33.6 ns). Saving rb,
+rt, ctr and dacin showed the cause. A full-scale code step reconnects every node of the tap
+tree to a tap far from its old one, and that charge lands on the string: ctr dipped 26 mV
+on the rise and rose 20 mV on the fall. The centre servo (A_ctr, 5.6 MHz) took this as a
+real error and moved rb by up to 22 mV, which reached code 0 one to one. The same loop
+showed 45.8 degrees of phase margin in the whole circuit (refbuf_loop, tt) against 70
+degrees on the block bench (make refbuf_loop_tb CORNER=tt, recorded at commit 4b1f70f, and
+a rerun at commit 31c1818, before this fix, gives 70.5 degrees at trim 15), because the
+tree's capacitance on every tap puts the string's distributed RC inside the loop.
 
 The fix is in refbuf: A_ctr now senses ctr through 0.5 MOhm of res_high_po, and rb through
 a capacitive divider (3 pF from rb, 2.6 pF to vss) with the string's ratio of 16.5/32.
@@ -82,37 +87,55 @@ done for ctr, filters the ladder's thermal noise above a few hundred kHz.
 
 - The first sizing (pair 40/0.25, Cc 1 pF, nulling resistor about 0.8 kOhm) gave 53.8
   degrees at ff_cold and ff_hot (outbuf_loop_tb). The nulling resistor was raised to about
-  1.7 kOhm, which gives 64.6 to 79.2 degrees over the five corners.
+  1.7 kOhm, which gives 64.6 to 79.2 degrees over the five corners. Both figures come from
+  make outbuf_loop_tb, recorded at commit 4b1f70f. The commit of the 53.8 degrees run is not
+  recorded, and a rerun at 4b1f70f gives 64.6 to 79.2 degrees.
 - At ss_cold and the 0.665 V floor the tail had only 88 mV and lost 11 % of its current. The
   LVT pair needs 0.55 to 0.59 V of VGS at useful current there, not the 0.47 to 0.5 V the
   plan assumed. A wider pair (60/0.35) raised the tail's headroom to 110 mV (6 % current
-  loss). The plan's 150 mV is not reached.
+  loss). The plan's 150 mV is not reached. Both figures come from make outbuf_tb
+  CORNER=ss_cold, recorded at commit 4b1f70f. The commit of the 88 mV run is not recorded,
+  and a rerun at 4b1f70f gives 110 mV.
 - A 10/2 mirror load, tried for noise, put a pole near fu (53.7 degrees at ff_cold) and left
-  saturation during the falling slew. The load went back to 12/1.
+  saturation during the falling slew. The load went back to 12/1. Recorded at commit
+  4b1f70f with make outbuf_loop_tb CORNER=ff_cold (the commit of the run is not recorded).
 - The falling edge was slower than the rising one. The 400/1 sink's gate-drain capacitance
   couples the output swing into the shared bias node, so tail and sink currents dropped
   during the fall. A 2 pF MIM on the bias node cut the fall at ss_cold from 38 to 28 ns
-  (outbuf_tb).
+  (make outbuf_tb CORNER=ss_cold, recorded at commit 4b1f70f, the commit of the run is not
+  recorded). A rerun at 4b1f70f, after the noise change below, gives 29.0 ns.
 - Noise was 15.0 nV/rtHz at ss_hot. The tail went from 30 to 40 uA and Cc from 1 to 1.33 pF
-  (same fu and slew rate): 13.0 nV/rtHz.
+  (same fu and slew rate): 13.0 nV/rtHz. Both figures come from make outbuf_tb
+  CORNER=ss_hot, recorded at commit 4b1f70f. The commit of the 15.0 nV/rtHz run is not
+  recorded, and a rerun at 4b1f70f gives 13.0 nV/rtHz.
 
 ## Reference buffer
 
 - Loop gain was only 48 dB and rt and rb were off by 1.4 and 2.0 mV (1 % of span). The pair
-  went to L 1.5 um and the mirror and second stage to L 2 um.
+  went to L 1.5 um and the mirror and second stage to L 2 um. Recorded at commit 4b1f70f
+  (the bench and the commit of the run are not recorded).
 - A_top had 23 to 26 degrees of phase margin. The fifteen on selector gates hang about
   600 fF on the tap node, which has about 24 kOhm behind it, a pole near 10 MHz. The gates
   were shrunk to n 1/0.15 and p 4/0.35, and a 0.8 pF MIM from rt to the selected tap
   makes the divider capacitive at high frequency. The selector's phase lag at A_top's
-  unity-gain frequency is now 5.7 degrees or less at every corner (refbuf_loop_tb).
+  unity-gain frequency is now 5.7 degrees or less at every corner (refbuf_loop_tb). The
+  margins and the lag come from make refbuf_loop_tb, recorded at commit 4b1f70f (the
+  commit of the run is not recorded). A rerun at 4b1f70f gives a lag of up to 6.3 degrees
+  (ff_hot, trim 0), and after the refamp change for R15 make refbuf_loop_tb at commit
+  1dda17b gives 3.8 degrees or less at every corner.
 - With one refamp sizing, A_top's output stage carried 83 uA and A_ctr's 47 uA (the string
   current is sourced by one and sunk by the other), so one of them always had about 1 mV of
   systematic offset. The refamp's own sink was cut to 40 uA and a 30 uA sink on rb was added
-  in refbuf, so both carry about 60 uA (rb error 0.34 mV at tt).
+  in refbuf, so both carry about 60 uA (rb error 0.34 mV at tt). The rb error comes from
+  make refbuf_tb CORNER=tt at trim 15, recorded at commit 4b1f70f, and a rerun at that
+  commit gives the same. The bench of the two currents is not recorded.
 - A nulling resistor of 2.6 kOhm left 33 to 47 degrees, because the reservoir pole sits
-  near 10 MHz. At about 7.2 kOhm its zero lands on that pole.
+  near 10 MHz. At about 7.2 kOhm its zero lands on that pole. Recorded at commit 4b1f70f
+  with make refbuf_loop_tb (the commit of the run is not recorded).
 - The kick from the tree was 11.3 mV with 5.6 pF reservoirs. They are now 58 x 58 um (6.8 pF
-  at tt), and the kick is 8.3 mV on rb and 10.2 mV on rt (refbuf_tb, tt).
+  at tt), and the kick is 8.3 mV on rb and 10.2 mV on rt (refbuf_tb, tt). Both kicks come
+  from make refbuf_tb CORNER=tt, recorded at commit 4b1f70f. The commit of the 11.3 mV run
+  is not recorded, and a rerun at 4b1f70f gives 8.3 and 10.2 mV.
 - A `.param` named `ln` collides with ngspice's ln() function. It was renamed.
 
 ## Tap tree, string and bias
@@ -121,24 +144,32 @@ done for ctr, filters the ladder's thermal noise above a few hundred kHz.
   (core_tb). The upper tree nodes swing most, and their charge sags the string. A smaller
   tree, tapered only gently toward dacin, gives 16.4 ns. A wider dacin level made it slower
   (20 ns). Sizes tuned at ss_cold gave 20.3 ns at ss_hot, and the tree was retuned there
-  (18.75 ns).
+  (18.75 ns). All five figures come from make core_tb, recorded at commit 4b1f70f. Only the
+  last has a known commit: a rerun at 4b1f70f gives 18.75 ns at ss_hot.
 - The bias start-up first used a weak pull-up (pfet gate to vss, W 0.42 L 20). It drew
   0.5 uA and injected 1.4 uA into the core, tripling the bias current. pfet_01v8 at W 0.42
   L 20 also has no valid model bin at ss (BSIM4 fatal, Pclm < 0). The pull-up is now a tiny
-  mirror copy (L 15) with a MIM from the start-up node to vdd for the ramp.
+  mirror copy (L 15) with a MIM from the start-up node to vdd for the ramp. Recorded at
+  commit 4b1f70f with make bias_tb (the commit of the run is not recorded).
 
 ## On-resistance sweeps at ss_cold (1.62 V, -20 C)
 
-Whole tap-tree path, five gates, final sizes (ron_tb, code 16; codes 0, 15 and 31 agree
-within a few ohm):
+Whole tap-tree path, five gates, with the first tree, before the n gates were widened for
+R13 (make ron_tb CORNER=ss_cold, recorded at commit 4b1f70f, code 16; codes 0, 15 and 31
+agree within a few ohm):
 
 | tap voltage (V) | 0.60 | 0.70 | 0.80 | 0.85 | 0.90 | 1.00 | 1.10 | 1.20 |
 |---|---|---|---|---|---|---|---|---|
 | path resistance (kOhm) | 2.26 | 3.83 | 8.01 | 9.53 | 8.57 | 5.62 | 4.06 | 3.20 |
 
-The worst is 9.53 kOhm at 0.85 V, against the plan's 10 kOhm.
+The worst is 9.53 kOhm at 0.85 V, against the plan's 10 kOhm, and a rerun of make ron_tb
+CORNER=ss_cold at 4b1f70f gives it again. The bench prints only its worst point, so the
+commit of the run behind the other points is not recorded. With the widened n gates, make
+ron_tb CORNER=ss_cold at commit 1dda17b gives 6.89 kOhm at 0.925 V (code 31) as the worst
+over codes 0, 15, 16 and 31.
 
-One trim-selector gate, n 1/0.15 and p 4/0.35 (refbuf_ron_tb):
+One trim-selector gate, n 1/0.15 and p 4/0.35 (make refbuf_ron_tb CORNER=ss_cold at commit
+1dda17b):
 
 | voltage (V) | 0.6 | 0.7 | 0.8 | 0.9 | 1.0 | 1.1 | 1.2 |
 |---|---|---|---|---|---|---|---|
@@ -185,8 +216,11 @@ current density, so no systematic offset), a nulling resistor of about 10 kOhm a
 Miller capacitor, and the reservoirs are 92 x 92 um (about 17 pF at tt). The pulse now
 overshoots by 13 % on rt and 9 % on rb, the span loop has 80.6 degrees or more and the centre
 loop 96 degrees or more at ff_hot over trims 0 and 15 and codes 0, 16 and 31
-(refbuf_loop), and the kick at tt is 3.8 mV on rb and 4.0 mV on rt (refbuf_tb, was 8.3 and
-10.2). A 32/0.5 second stage was tried first and moved rb by 3 to 5 mV.
+(refbuf_loop), and the kick at tt is 3.8 mV on rb and 4.0 mV on rt (make refbuf_tb
+CORNER=tt at commit 1dda17b, and 8.3 and 10.2 mV at commit 4b1f70f). A 32/0.5 second
+stage was tried first and moved rb by 3 to 5 mV. The pulse figures, the 41 degrees and the
+32/0.5 trial were recorded at commit 6c059c2 (the bench and the commit of the run are not
+recorded).
 
 ### The output buffer's own undershoot after the fall (R15)
 With the reference repaired, the fall's hump at the ff corners was still 3.8 to 3.9 mV on
@@ -198,7 +232,9 @@ schematic core, and on the extracted core it is 2.27 mV at ff_hot and 1.98 mV at
 
 ### Output buffer offset (R17)
 The second stage (50/0.35) and the mirror (12/1) differed in length, which left +4.0 mV at
-tt and +7.4 mV at ff_hot at the 0.665 V floor (outbuf_tb). Three sizings failed:
+tt and +7.4 mV at ff_hot at the 0.665 V floor (make outbuf_tb, recorded at commit 6c059c2,
+and a rerun at commit 4b1f70f gives 4.0 and 7.4 mV). Three sizings failed (the block's
+figures from make outbuf_tb and make outbuf_loop_tb, recorded at commit 6c059c2):
 - A 120/1 second stage matched to the mirror gave 0.17 mV, but its 0.7 pF of gate
   capacitance on the first stage's output cut the phase margin to 49.1 degrees at ff_hot.
 - Both at 0.35 um (4.2/0.35 and 42/0.35) still gave 5.0 mV at ff_hot, because at 0.35 um
@@ -207,9 +243,13 @@ tt and +7.4 mV at ff_hot at the 0.665 V floor (outbuf_tb). Three sizings failed:
   23.0 to 29.2 ns and the rise at ff_hot from 14.6 to 45.8 ns. At 0.5 um the LVT threshold is
   higher, so node x had 0.65 V instead of 0.50 V to come back from the rail after the
   falling slew, the block's undershoot grew from 8.1 to 13.9 mV and the hump crossed 5 mV.
+  A rerun of make outbuf_tb at commit 80ce6e2, which holds this sizing, gives an offset of
+  0.91 mV or less at the five corners. The commits of the other block runs in this list
+  are not recorded.
 The mirror is now 12/0.5 and the second stage 120/0.5: the same density at half the
 previous one, a lower VSG and 2.0 mS. The offset is 1.5 mV or less at every corner, the
-phase margin rose (71.5 degrees at ff_cold, 68.0 at ff_hot, outbuf_loop_tb), and the
+phase margin rose (71.5 degrees at ff_cold, 68.0 at ff_hot), both from make outbuf_tb and
+make outbuf_loop_tb at the five corners at commit 1dda17b, and the
 function bench's worst error at tt fell from 0.32 to 0.05 LSB.
 
 ### Tail headroom at the floor (R14)
@@ -220,7 +260,10 @@ pair keeps 751 mV or more. The tail current at code 0 is 0.94 of its code-16 val
 not widen the tail. A 240/1 tail (with a 60/1 diode and a 1200/1 sink to keep the ratios)
 raised the margin to 72 mV but left the current ratio at 0.941, because most of the 6 %
 loss is channel-length modulation, and it slowed the block's fall by 5 to 16 ns (tt 34.5
-to 42.0 ns). A separate tail bias branch slowed the ss_cold fall from 28.4 to 32.8 ns. Note
+to 42.0 ns). A separate tail bias branch slowed the ss_cold fall from 28.4 to 32.8 ns. The
+block's falls come from make outbuf_tb, recorded at commit 6c059c2. A rerun at commit
+80ce6e2 gives the 34.5 ns at tt and 28.4 ns at ss_cold without the trials, and the commits
+of the trial runs are not recorded. Note
 that BSIM's vdsat is low in weak inversion; an EKV estimate of the saturation voltage,
 2 Ut sqrt(IC + 0.25) + 3 Ut, leaves only about 4 mV of margin.
 
@@ -302,22 +345,28 @@ except rb and n16, and ctr is at the fold between units 31 and 32.
 
 ### core_settle failed with the real buffer on dacin (R13)
 With the real output buffer as the load (a follower into 2.5 pF) and wire estimates on the
-upper tree nets, core_tb gave 29.2 ns falling at ss_cold and 30.0 ns at ss_hot; on the
-extracted core the worst direction was 21.0 to 30.6 ns over the corners, against the
-locked 20 ns. While the buffer's output slews down, its input pair draws current from dacin,
-and at code 0 that current flows through about 3 kOhm of tree where only the n gates
-conduct. dacin sat 3.4 mV below its final value until the output had settled. The n gates
-are now 15, 17.5, 20, 22.5 and 26 um at levels 0 to 4 (eight fingers at level 0, four
-elsewhere), and core_step on the extracted core gave 12.1 to 16.8 ns (ss_hot worst) in a
-run of signoff/rigtap_core.toml before the output buffer's R17 change. Wider
-p gates too (x3.5) made the rise 41 to 47 ns, since their charge lands on the string taps;
-n gates x2 gave 25.4 ns, and x3 and x3.5 still left the band at ss_hot (23.4 and 22.3 ns). The
-price is a larger kick (core_tb, ss_cold: 15.6 mV on rb, was 7.9) and dacin's capacitance,
-now about 118.6 fF against the plan's 120 fF: 63.9 fF of tree devices and wiring (an AC run
-on the extracted core at tt), 44.7 fF of buffer input and the 10 fF wire estimate to the
-buffer. The tap pitch of 3.78 um forces fingers at every level, and the schematic carries the
-same fingers and junction areas. The margin is thin: at ss_hot dacin re-enters the 1 mV
-band and is pushed out again by up to 0.87 mV while the buffer's output moves.
+upper tree nets, core_tb gave 29.2 ns falling at ss_cold and 30.0 ns at ss_hot (make
+core_tb, recorded at commit 6c059c2, and a rerun at commit dc6ea36 gives the same); on the
+extracted core the worst direction was 21.0 to 30.6 ns over the corners, against the locked
+20 ns. While the buffer's output slews down, its input pair draws current from dacin, and
+at code 0 that current flows through about 3 kOhm of tree where only the n gates conduct.
+dacin sat 3.4 mV below its final value until the output had settled. The n gates are now
+15, 17.5, 20, 22.5 and 26 um at levels 0 to 4 (eight fingers at level 0, four elsewhere),
+and core_step on the extracted core gave 12.1 to 16.8 ns (ss_hot worst) in a run of
+signoff/rigtap_core.toml before the output buffer's R17 change. Wider p gates too (x3.5)
+made the rise 41 to 47 ns, since their charge lands on the string taps; n gates x2 gave
+25.4 ns, and x3 and x3.5 still left the band at ss_hot (23.4 and 22.3 ns). These trials
+were recorded at commit 6c059c2 (the bench and the commit of the run are not recorded). The
+price is a larger kick (make core_tb CORNER=ss_cold: 15.6 mV on rb at commit 1dda17b, and
+7.9 mV in a rerun at commit dc6ea36) and dacin's capacitance, now about 118.1 fF at tt
+against the plan's 120 fF: 63.9 fF of tree devices and wiring (an AC run on the extracted
+core at tt), 44.2 fF of buffer input (make outbuf_tb CORNER=tt at commit 1dda17b) and the
+10 fF wire estimate to the buffer. The 118.6 fF and 44.7 fF recorded at commit 6c059c2 were
+for the first-cut output buffer, which a rerun of make outbuf_tb CORNER=tt at commit
+e3b66f3 gives again. The tap pitch of 3.78 um forces fingers at every level, and the
+schematic carries the same fingers and junction areas. The margin is thin: at ss_hot dacin
+re-enters the 1 mV band and is pushed out again by up to 0.87 mV while the buffer's output
+moves.
 
 ### Layout faults met
 - Magic's generator interleaves the gate contacts of multi-finger devices with L under
@@ -336,6 +385,8 @@ crossings that the specification's ranges allow (`make crossed`; the corners are
 transistors with low resistors and capacitors and fast ones with high, both cold and hot,
 and the mixed processes sf and fs at 1.62 V cold and 1.98 V hot. The benches ran on the
 schematics of this round's final blocks, with ideal 10 uA bias currents except bias_tb.
+The table was recorded at commit a4e49ab, and `make crossed` at commit 1dda17b gives every
+figure again.
 
 | bench (figure) | range over the crossings | at |
 |---|---|---|
@@ -353,13 +404,13 @@ schematics of this round's final blocks, with ideal 10 uA bias currents except b
 | outbuf_loop_tb (phase margin, deg) | 67.8 .. 84.9 | ff_hot_lv, ss_cold_hv |
 | core_tb (settling to 1 mV, worst direction, ns) | 12.3 .. 18.2 | ss_cold_rclow, ss_hot_rclow |
 
-No block stopped working and none missed a row there. Two crossings sit nearer a limit
-than any locked corner. At fs_cold the output buffer's tail keeps 102 mV at the floor with
-the ideal bias, 7 mV less than the 109 mV at ss_cold (outbuf_tb). At ss_hot_rclow the core's fall takes 18.2 ns
-against the 20 ns of core_settle, where every other case falls in about 5 ns: dacin comes
-back into the 1 mV band and is pushed out again while the buffer moves, the cliff noted
-under "Drawn core". Neither case is a locked corner, so neither is a row; both are listed
-here.
+No block stopped working and none missed a row there. Two crossings sit nearer a limit than
+any locked corner. At fs_cold the output buffer's tail keeps 102 mV at the floor with the
+ideal bias, 7 mV less than the 109 mV at ss_cold (make outbuf_tb CORNER=ss_cold at commit
+1dda17b). At ss_hot_rclow the core's fall takes 18.2 ns against the 20 ns of core_settle,
+where every other case falls in about 5 ns: dacin comes back into the 1 mV band and is
+pushed out again while the buffer moves, the cliff noted under "Drawn core". Neither case
+is a locked corner, so neither is a row; both are listed here.
 
 ## Model
 
