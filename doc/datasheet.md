@@ -152,7 +152,9 @@ with k and t from the pins, each code pin delayed by tdel through a first-order 
 model bench fits its parameters at each corner from block benches of the transistors (the
 output buffer's slew and small-step settling envelope through the tree's resistance, the
 core's delay, the whole circuit's DC levels) and compares its full-scale settling at trim 15
-with the transistors'. From the extracted run (`signoff run signoff/rigtap.toml` at commit e8e6211, the core extracted):
+with the transistors'. The model rows compare settling at the settle rows' 5 mV band, which
+lies under half an LSB at every trim. Half an LSB is S/62, 5.32 mV at trim 0 and 7.58 mV at
+trim 15. From the extracted run (`signoff run signoff/rigtap.toml` at commit e8e6211, the core extracted):
 
 | corner | voff (mV) | s0 (mV) | s0 + 15 ds (mV) | tau (ns) | sr_rise (V/us) | sr_fall (V/us) | tdel (ns) | rise: transistors / model (ns) | fall: transistors / model (ns) | worst of 992 transitions (model) |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -183,7 +185,7 @@ DRC errors (KLayout's deck and Magic) and an LVS match in `signoff run signoff/r
   devices.
 - Not characterised: supply rejection, the vref input's current and impedance, code-change
   glitch energy, temperatures outside -20..85 C, ESD and latch-up (no pads in the macro).
-- dacin's total capacitance is about 118.6 fF against the plan's 120 fF, from separate
+- dacin's total capacitance is about 118.1 fF at tt against the plan's 120 fF, from separate
   runs; no bench prints it (the design notes say why).
 - The model covers levels, offset, the trim, the code delay, the slew limits and one pole.
   It leaves out the reference's recovery from the tree's kick and the output buffer's
