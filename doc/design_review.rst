@@ -85,7 +85,7 @@ later step of the project that will answer it.
        the real buffer input.
      - core_step on the extracted core at every corner; the buffer's input capacitance from
        outbuf_tb
-     - Met with no margin: about 118.1 fF on dacin at tt against 120 fF. It adds 63.9 fF of
+     - Met with no margin: about 118.1 fF on dacin at tt against 120 fF. It sums 63.9 fF of
        tree devices and wiring (a one-off AC run on the extracted core at tt, which no
        committed bench repeats), 44.2 fF of buffer input (``make outbuf_tb CORNER=tt`` at
        commit 1dda17b, 43.4..45.1 fF over the five corners) and the 10 fF wire estimate.
@@ -167,11 +167,12 @@ later step of the project that will answer it.
        drawn as two columns with the tree between them, the tree's n gates about 4x wider.
      - core_tb with the real buffer and wire estimates at ss_hot and ss_cold; core_step on
        the extracted core at every corner
-     - Met after a failure (design notes, "Drawn core"). core_tb gives 15.0 ns at ss_cold and
-       15.8 ns at ss_hot (``make core_tb`` at commit 1dda17b), core_step 12.1..16.3 ns. The
-       margin is thin: dacin is pushed back out of the 1 mV band by up to 0.87 mV at ss_hot,
-       and the crossed corner ss_hot_rclow gives 18.2 ns (``make crossed`` at commit
-       1dda17b).
+     - Met after a failure: with the real buffer the fall first took 29 to 31 ns (``make
+       core_tb`` at commit dc6ea36 gives 29.2 and 30.0 ns). With the widened n gates
+       core_tb gives 15.0 ns at ss_cold and 15.8 ns at ss_hot (``make core_tb`` at commit
+       1dda17b) and core_step 12.1..16.3 ns. The margin is thin, since dacin is pushed back
+       out of the 1 mV band by up to 0.87 mV at ss_hot and the crossed corner ss_hot_rclow
+       gives 18.2 ns (``make crossed`` at commit 1dda17b).
    * - R14
      - The tail keeps 110 mV at the 0.665 V floor at ss_cold with an ideal bias. With the
        real bias and V0 at 0.661 V, its VDS is about 117 mV against a VDsat of about 112 mV.
