@@ -462,3 +462,62 @@ and missed (147 and 187 ns at trims 0 and 15). The fault is therefore caught on
 function_tt, which it misses by 6.3 LSB at tt. The model bench stops at its first buffer
 bench, whose output never settles, so it gives no model figure with the fault: it does
 not hide a broken buffer behind fitted parameters.
+
+### The planted fault outbuf sink at a quarter moves the model (R22)
+Because the 1:1 fault gives no model figure, a second slip in the same mirror was planted:
+XM7 at w=100 instead of 400, so the sink and the second stage carry five bias currents
+instead of twenty (53 uA against 213 uA at tt, from the bias cell's 10.0 uA). The buffer
+still settles, so the model bench runs to the end at every corner. The sink no longer covers
+the falling slew. During a full-scale fall node x is pulled to about 1.69 V at tt, and as it
+comes back Cc carries its swing into the output, which undershoots by 126 mV at tt, trim 0.
+
+settle_fall_hump catches it at every corner and both trims, with 43 to 217 mV against the
+row's 2.5 mV (0.89 to 2.24 mV without it). Two other rows were weaker catches. settle_fall
+misses only at ss_cold, trim 15 (119.5 ns). outbuf_pm drops to 42 to 49 degrees, but at
+ff_hot the fault's 9.2 mV offset puts the output more than half an LSB off its tap, so the
+loop bench refuses that run, and a refused run is no catch. Leaving out the rb reservoir
+(XCRB) was tried as well: it left every model figure unchanged, because the model bench
+holds the string ends with its own reservoirs, and it gave only 2.70 mV of hump at tt.
+
+With the fault the model's fall slew roughly halves and its tau grows three to five times,
+because the second pole moves down toward fu. The model's own full-scale fall slows from
+18..40 ns to 49..92 ns, and the model no longer agrees with the transistors (rise +59 to
++81 %, because its tau overstates the rise's linear tail, and fall -4 to -23 %, because it
+has no undershoot), so model_rise fails at every corner and model_fall at four.
+
+| corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| sr_fall (V/us), without / with | 21.0 / 11.3 | 14.5 / 6.9 | 19.1 / 10.4 | 24.3 / 13.0 | 30.3 / 16.4 |
+| tau (ns) | 2.74 / 10.5 | 4.12 / 12.4 | 3.99 / 11.8 | 1.83 / 8.46 | 1.62 / 8.67 |
+| model fall (ns) | 26.9 / 65.1 | 39.9 / 92.1 | 32.5 / 72.2 | 22.0 / 54.5 | 18.1 / 49.4 |
+| model worst of 992 (ns) | 27.0 / 65.1 | 39.9 / 92.1 | 32.6 / 72.2 | 22.1 / 54.6 | 18.1 / 49.5 |
+| fall hump, trim 15 (mV) | 1.72 / 135 | 1.39 / 217 | 1.52 / 121 | 1.96 / 141 | 2.24 / 44.1 |
+
+These come from `signoff sim signoff/rigtap.toml model settle --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot` on copies of commit 1dda17b with and without the patch
+tests/faults/outbuf_sink_quarter.patch, each after `make extract` and `make build` (the
+extracted core, nominal devices).
+
+## Repairs after the review of the signed circuit
+
+### core_step with the real bias cell (R25)
+core_step fed the output buffer from an ideal 10 uA source, which gives the tail its
+designed 40 uA at every corner. With the real bias cell (and the reference amplifiers' bias
+diodes on its other two outputs) the tail carries 27.8 uA at ss_cold, 37.5 uA at tt and
+51.4 uA at ff_hot, as core_step now prints. core_settle at ss_cold, where the rise is now
+the slower direction, went from 15.5 to 19.0 ns against the locked 20 ns. The other corners stayed or became faster, ff_hot most (12.6 to 10.3 ns, with 51 uA
+in the tail). These figures come from `signoff sim signoff/rigtap_core.toml core_step` at the
+five corners, commit e227136, on the extracted core. The row still holds, with about 1 ns to spare at ss_cold. The bias cell's spread is left
+for the reference amplifier's second cut, which sizes the blocks for the current that the
+cell delivers.
+
+### Worst-case picks in decks (R24)
+core_step picked the slower direction and each direction's last exit from the 1 mV band in
+the control language, headroom the worse input-pair device, and the model bench the slowest
+of its 992 transitions, none of them tested. The decks now write their waveforms or
+operating points, and the picks are made in rigtap/ (post.core_step_figures with
+settle.slowest, post.least_saturated, modelfit.slowest_transition), each tested with unequal
+values in both orders and with a missing or garbled input. headroom at ss_cold gives the
+same margins as before (58.5 mV for the tail, nominal). The block benches under bench/blocks
+still pick their worst cases in the control language. They are design aids run by make,
+outside the sign-off, and have no tests.
