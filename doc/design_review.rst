@@ -3,14 +3,15 @@ Rigtap design review
 
 The design review found thirty faults in three rounds: R1 to R11 in the plan, R12 to R17 in
 the first circuit as built, and R18 to R30 in the signed 5-bit circuit and the plan past the
-specification. The results of R1 to R17 come from two whole runs at commit e8e6211. The
-schematic run is ``signoff sim signoff/rigtap.toml`` with every bench and ``--schematic``
-(every block as its transistor schematic, the core without wire loads inside it). The
-extracted run is ``signoff run signoff/rigtap.toml`` (the core as its extracted layout, the
-other blocks as schematics with wire estimates between blocks) together with ``signoff run
-signoff/rigtap_core.toml`` (the core's DRC, LVS, extraction and core_settle). ``bash .ci/run``
-on a clean clone at commit 6ddd5dd gave the same values file byte for byte, and both
-configurations ended SIGNOFF PASS. Where both whole runs give a figure, it reads "schematic /
+specification. The results come from two whole runs of one circuit and one set of
+benches. The schematic run is ``signoff sim signoff/rigtap.toml`` with every bench and
+``--schematic`` at commit 5a555ba (every block as its transistor schematic, the core without
+wire loads inside it). The extracted run is ``bash .ci/run`` on a clean clone at commit
+9fe668d, which adds only design notes: its ``signoff run signoff/rigtap.toml`` simulates the
+core as its extracted layout and the other blocks as schematics with wire estimates between
+blocks, and its ``signoff run signoff/rigtap_core.toml`` checks the core's DRC, LVS,
+extraction and core_settle. The first ended SIGNOFF OPEN, with only the rows of signoff/pending
+failing, and the second SIGNOFF PASS. Where both whole runs give a figure, it reads "schematic /
 extracted". Block-bench figures name their target (``make NAME_tb CORNER=c``, schematics with
 ideal 10 uA bias currents) and the commit they were run at. A finding marked open names the
 later step of the project that will answer it.
@@ -47,7 +48,7 @@ later step of the project that will answer it.
      - The model's tau is fitted from the small-step settling envelope, driven through the
        tree's resistance at each end level, and the tree delay is added.
      - model rows at every corner; the fit's inputs printed by the model bench
-     - Met on the extracted run: the model is within -9.7..+6.8 % of the transistors rising
+     - Met on the extracted run: the model is within -9.8..+6.7 % of the transistors rising
        and -9.5..-1.4 % falling (limit 15 %), worst at ff_hot. Through a fixed 10 kOhm it was
        up to 14.2 % fast (design notes, "Model"). It still leaves out the reference's
        recovery and the buffer's first wrong-way kick on a fall.
@@ -89,7 +90,8 @@ later step of the project that will answer it.
        tree devices and wiring (a one-off AC run on the extracted core at tt, which no
        committed bench repeats), 44.2 fF of buffer input (``make outbuf_tb CORNER=tt`` at
        commit 1dda17b, 43.4..45.1 fF over the five corners) and the 10 fF wire estimate.
-       core_step gives 12.1..16.3 ns against 20 (rigtap_core run).
+       core_step gives 10.3..19.0 ns against 20 with the real bias cell (rigtap_core run,
+       ss_cold worst; R25).
    * - R6
      - Flicker noise of nfet_01v8 in A_ctr's 4/0.5 pair gives about 43 nV/rtHz at 1 MHz, and
        the string and tree add 20 at 85 C: RSS 52 against 50.
@@ -170,7 +172,7 @@ later step of the project that will answer it.
      - Met after a failure: with the real buffer the fall first took 29 to 31 ns (``make
        core_tb`` at commit dc6ea36 gives 29.2 and 30.0 ns). With the widened n gates
        core_tb gives 15.0 ns at ss_cold and 15.8 ns at ss_hot (``make core_tb`` at commit
-       1dda17b) and core_step 12.1..16.3 ns. The margin is thin, since dacin is pushed back
+       1dda17b) and core_step 10.3..19.0 ns (R25). The margin is thin, since dacin is pushed back
        out of the 1 mV band by up to 0.87 mV at ss_hot and the crossed corner ss_hot_rclow
        gives 18.2 ns (``make crossed`` at commit 1dda17b).
    * - R14
@@ -192,7 +194,7 @@ later step of the project that will answer it.
        stage at L 0.5 um, and the hump printed with its own rows of 2.5 mV.
      - settle prints the hump at every corner and trim; settle_rise_hump and
        settle_fall_hump <= 2.5 mV
-     - Met: rise hump 0.67..1.31 / 0.71..1.32 mV, fall hump 0.89..2.21 / 0.89..2.26 mV
+     - Met: rise hump 0.67..1.31 / 0.71..1.32 mV, fall hump 0.89..2.19 / 0.89..2.24 mV
        (ff_hot, trim 15, worst). The rest of the fall hump is the output buffer's own
        undershoot (design notes).
    * - R16
@@ -257,7 +259,13 @@ later step of the project that will answer it.
      - A planted fault whose model still runs (the sink at a quarter of its ratio, a
        reservoir left out, or the like), caught on a row.
      - the fault's run and the model bench with and without it, both recorded
-     - PENDING-FILL
+     - Met. The fault outbuf sink quarter (XM7 at w=100) lets the model bench run and is
+       caught on settle_fall_hump: 43..217 mV against 2.5 mV at every corner and both trims
+       (0.89..2.24 mV without it). The model's fall slew drops from 14.5..30.3 to 6.9..16.4
+       V/us, its tau grows from 1.6..4.1 to 8.5..12.4 ns and its worst of 992 from
+       18.1..39.9 to 49.5..92.1 ns (``signoff sim`` model and settle at the five corners on
+       copies of commit 1dda17b with and without the patch; design notes). The sign-off's
+       fault check in the CI run caught it at 43.3..217 mV.
    * - R23
      - The review table was not in the doc/ folder where the specification names it, and it
        had no severity or fix column. Only the plan said why the IP has no logic run.
@@ -272,8 +280,13 @@ later step of the project that will answer it.
        pair device, and model.py the worst of 992 transitions, all without a test.
      - moderate
      - Move each pick into rigtap/ and test it with unequal values in both orders.
-     - PENDING-FILL
-     - PENDING-FILL
+     - ``make test`` (tests/test_worst.py)
+     - Met. The decks write their records, and rigtap/ picks core_step's slower direction and
+       last exit from the band, headroom's worse pair device and the model's slowest
+       transition, each tested with unequal values in both orders and with missing or
+       garbled input. headroom gives the same margins as before. The block benches in
+       bench/blocks still pick in the control language; they run outside the sign-off and
+       are not tested.
    * - R25
      - core_step drives the buffer's ib from an ideal 10 uA source, while the real bias gives
        the buffer's tail about 28 uA, not 40, and fu about 35 MHz at ss_cold.
@@ -281,7 +294,12 @@ later step of the project that will answer it.
      - core_step with the real bias cell. The bias delivers its design current, or the
        blocks are sized for what it delivers.
      - core_step at every corner; the tail current printed by headroom
-     - PENDING-FILL
+     - Met for the bench, open for the current. core_step feeds the buffer from the real
+       bias cell and prints its tail current, 27.8 uA at ss_cold to 51.4 uA at ff_hot.
+       core_settle still holds, 10.3..19.0 ns against 20 (ss_cold worst, 15.5 ns with the
+       ideal bias). headroom prints the tail current at codes 0 and 16, 27.0..31.6 uA at
+       code 16 at ss_cold over ten samples (printed row outbuf_tail_code16). The current
+       itself is left to the reference amplifier's second cut.
    * - R26
      - rigtap.spice estimates the wires of dacin, rt, rb, ctr and out only, not the bias
        lines or vref.
@@ -289,8 +307,9 @@ later step of the project that will answer it.
      - Wire estimates on ib_top, ib_ctr, ib_out and vref until the top is drawn.
      - the netlist as read
      - Met in the netlist as read at commit 1dda17b: ib_top 20 fF, ib_ctr 20 fF, ib_out 30 fF
-       and vref 30 fF. No sign-off run includes them yet, since the runs behind R1 to R17
-       are at e8e6211.
+       and vref 30 fF, in both whole runs above. Against the runs at e8e6211 without them,
+       the results table moved in its third digit at most (settling by about 0.1 ns, the
+       model rows by up to 0.06 %, the fall hump by 0.02 mV).
    * - R27
      - Gains at 1 MHz fitted to the measured noise give A_ctr 33, A_top 32 and the rest 27
        nV/rtHz at code 0. A_ctr at 4x area and 2x current gives 47.8..49.8, and a noiseless

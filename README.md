@@ -49,16 +49,18 @@ transmission gates, so the project has no Icarus reset test and no OpenROAD run.
 
 ## Results
 
-Two runs stand behind the table, both at commit e8e6211:
+Two runs stand behind the table, one on the schematic and one on the extracted core, at
+commits whose circuits and benches are the same (9fe668d adds only design notes to 5a555ba):
 
-- schematic: `signoff sim signoff/rigtap.toml` with every bench and `--schematic` (every
-  block as its transistor schematic, the core without wire loads inside it);
-- extracted: `signoff run signoff/rigtap.toml`, the sign-off, in which the core (string, tap
-  tree and bit drivers) is its extracted layout (capacitance only, fingers merged by
-  `make extract`) and the other blocks are their schematics with the wire estimates between
-  blocks. `bash .ci/run` on a clean clone at commit 6ddd5dd, with an empty
-  HOME, gave the same values file byte for byte (exit 0, 1205 s on 8 cores; both
-  configurations SIGNOFF PASS).
+- schematic: `signoff sim signoff/rigtap.toml` with every bench and `--schematic` at commit
+  5a555ba (every block as its transistor schematic, the core without wire loads inside it);
+- extracted: `bash .ci/run` on a clean clone at commit 9fe668d with an empty HOME, whose
+  `signoff run signoff/rigtap.toml` simulates the core (string, tap tree and bit drivers) as
+  its extracted layout (capacitance only, fingers merged by `make extract`) and the other
+  blocks as their schematics with the wire estimates between blocks. It exited 0 after
+  2731 s on 8 cores, with rigtap.toml SIGNOFF OPEN (only the pending rows fail) and
+  rigtap_core.toml SIGNOFF PASS. A clone with nothing beside it has no lock to compare
+  (lock N/A there); `signoff lock` in the work tree passes.
 
 Each cell reads "schematic / extracted", the range over trim codes 0 and 15 where a row
 asks for both and over ten fixed-seed mismatch samples where a row asks for them (DNL, INL,
@@ -67,7 +69,7 @@ table is printed by `python3 -m rigtap.table` from the two runs' `spec/values.cs
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| settle_rise: code 0 to 31, settled within 5 mV | <= 100 ns (stretch <= 60 ns) | 18.1..21.6 / 18.3..21.9 | 24.7..29.8 / 25.0..30.1 | 23.0..26.9 / 23.3..27.2 | 13.8..17.0 / 14.1..17.2 | 12.7..15.4 / 12.9..15.6 |
+| settle_rise: code 0 to 31, settled within 5 mV | <= 100 ns (stretch <= 60 ns) | 18.1..21.6 / 18.4..21.9 | 24.7..29.8 / 25.0..30.1 | 23.0..26.9 / 23.4..27.2 | 13.8..17.0 / 14.1..17.2 | 12.7..15.4 / 13.0..15.6 |
 | settle_fall: code 31 to 0, settled within 5 mV | <= 100 ns (stretch <= 60 ns) | 21.3..27.8 / 21.8..28.2 | 30.3..39.9 / 30.8..40.5 | 26.0..32.8 / 26.5..33.3 | 17.4..23.2 / 17.7..23.6 | 15.2..19.6 / 15.5..20.0 |
 | dnl_max: largest DNL over codes 1..31 | <= 0.3 LSB | 0.0287..0.0507 / 0.0214..0.0449 | 0.0285..0.0510 / 0.0214..0.0451 | 0.0282..0.0500 / 0.0210..0.0439 | 0.0291..0.0516 / 0.0217..0.0461 | 0.0288..0.0505 / 0.0215..0.0448 |
 | dnl_min: smallest DNL over codes 1..31 | >= -0.3 LSB | -0.0489..-0.0248 / -0.0455..-0.0194 | -0.0491..-0.0249 / -0.0456..-0.0192 | -0.0479..-0.0240 / -0.0445..-0.0187 | -0.0500..-0.0256 / -0.0465..-0.0198 | -0.0488..-0.0247 / -0.0454..-0.0194 |
@@ -86,42 +88,61 @@ table is printed by `python3 -m rigtap.table` from the two runs' `spec/values.cs
 | startup: from the supply reaching its value to the output settled within 5 mV | <= 20 us | 6.40 / 6.42 | 7.70 / 7.73 | 8.08 / 8.11 | 4.89 / 4.90 | 5.12 / 5.13 |
 | power: supply power at code 16, from a transient | <= 1.5 mW | 0.831 / 0.831 | - / - | - / - | - / - | - / - |
 | function_tt, function: worst \|output - ideal\| over all 32 codes | <= 1 LSB | 0.0610 / 0.0621 | 0.0491 / 0.0490 | 0.0633 / 0.0637 | 0.0592 / 0.0610 | 0.106 / 0.107 |
-| model_rise: model against transistors: half-LSB settling, code 0 to 31, trim 15 | -15..15 % | -0.440 / -0.924 | 6.63 / 6.76 | 2.12 / 1.77 | -1.93 / -2.49 | -9.25 / -9.71 |
-| model_fall: model against transistors: half-LSB settling, code 31 to 0, trim 15 | -15..15 % | -3.76 / -4.60 | -0.929 / -1.42 | -1.60 / -2.40 | -5.84 / -6.88 | -8.35 / -9.54 |
+| model_rise: model against transistors: settling within 5 mV (the settle rows' half-LSB band), code 0 to 31, trim 15 | -15..15 % | -0.496 / -0.982 | 6.57 / 6.71 | 2.06 / 1.72 | -1.98 / -2.54 | -9.30 / -9.76 |
+| model_fall: model against transistors: settling within 5 mV (the settle rows' half-LSB band), code 31 to 0, trim 15 | -15..15 % | -3.73 / -4.58 | -0.908 / -1.41 | -1.59 / -2.40 | -5.80 / -6.84 | -8.31 / -9.51 |
 | model_worst: printed: model's worst settling within 5 mV over all 992 code transitions | <= 100 ns | 26.8 / 27.0 | 39.6 / 39.9 | 32.2 / 32.6 | 21.9 / 22.1 | 17.9 / 18.1 |
+| settle6_rise: 6-bit: code 0 to 63, settled within 2.5 mV | <= 100 ns (stretch <= 60 ns) | - / - | - / - | - / - | - / - | - / - |
+| settle6_fall: 6-bit: code 63 to 0, settled within 2.5 mV | <= 100 ns (stretch <= 60 ns) | - / - | - / - | - / - | - / - | - / - |
+| dnl6_max: 6-bit: largest DNL over codes 1..63 | <= 0.3 LSB6 | - / - | - / - | - / - | - / - | - / - |
+| dnl6_min: 6-bit: smallest DNL over codes 1..63 | >= -0.3 LSB6 | - / - | - / - | - / - | - / - | - / - |
+| inl6_max: 6-bit: largest INL against the endpoint line | <= 0.5 LSB6 | - / - | - / - | - / - | - / - | - / - |
+| inl6_min: 6-bit: smallest INL against the endpoint line | >= -0.5 LSB6 | - / - | - / - | - / - | - / - | - / - |
+| function6_tt, function6: 6-bit: worst \|output - ideal\| over all 64 codes | <= 1 LSB6 | - / - | - / - | - / - | - / - | - / - |
+| model6_rise: model against transistors: settling within 2.5 mV, 6-bit code 0 to 63, trim 15 | -15..15 % | - / - | - / - | - / - | - / - | - / - |
+| model6_fall: model against transistors: settling within 2.5 mV, 6-bit code 63 to 0, trim 15 | -15..15 % | - / - | - / - | - / - | - / - | - / - |
+| model6_worst: printed: model's worst settling within 2.5 mV over all 4032 6-bit code transitions | <= 100 ns | - / - | - / - | - / - | - / - | - / - |
+| phase_function_tt, phase_function: worst \|measured phase step - k T/31\| over the bench's codes | <= 1 steps | - / - | - / - | - / - | - / - | - / - |
+| phase_settle: printed: code edge to the clock phase within a quarter step of its final value, code 0 to 31 | printed ns | - / - | - / - | - / - | - / - | - / - |
 | outbuf_tail_headroom: output buffer tail VDS over vdsat at code 0, trim 15 | >= 0 mV | - / - | 52.4..68.9 / 49.4..69.8 | - / - | - / - | - / - |
 | outbuf_pair_headroom: output buffer input pair VDS over vdsat at code 0, trim 15, worse device | >= 0 mV | - / - | 744..768 / 743..772 | - / - | - / - | - / - |
 | outbuf_tail_current: printed: output buffer tail current at code 0 over its code-16 value, trim 15 | printed | - / - | 0.937..0.947 / 0.935..0.947 | - / - | - / - | - / - |
-| settle_rise_hump: code 0 to 31: largest excursion from the final value after the output first enters the 5 mV band | <= 2.5 mV | 0.753..1.11 / 0.829..1.11 | 0.669..1.01 / 0.707..1.01 | 0.674..0.961 / 0.712..0.978 | 0.873..1.31 / 0.912..1.32 | 0.855..1.17 / 0.989..1.31 |
-| settle_fall_hump: code 31 to 0: largest excursion from the final value after the output first enters the 5 mV band | <= 2.5 mV | 1.12..1.72 / 1.16..1.73 | 0.891..1.39 / 0.893..1.39 | 1.03..1.52 / 1.05..1.52 | 1.23..1.95 / 1.28..1.98 | 1.45..2.21 / 1.53..2.26 |
+| outbuf_tail_code16: printed: output buffer tail current at code 16, trim 15, from the real bias cell (sized for 40 uA) | printed uA | - / - | 27.0..31.6 / 27.0..31.6 | - / - | - / - | - / - |
+| settle_rise_hump: code 0 to 31: largest excursion from the final value after the output first enters the 5 mV band | <= 2.5 mV | 0.752..1.11 / 0.829..1.11 | 0.667..1.01 / 0.706..1.01 | 0.674..0.960 / 0.712..0.977 | 0.871..1.31 / 0.910..1.32 | 0.854..1.17 / 0.988..1.31 |
+| settle_fall_hump: code 31 to 0: largest excursion from the final value after the output first enters the 5 mV band | <= 2.5 mV | 1.12..1.71 / 1.16..1.72 | 0.887..1.39 / 0.889..1.39 | 1.03..1.51 / 1.04..1.52 | 1.23..1.94 / 1.27..1.96 | 1.44..2.19 / 1.52..2.24 |
 | trim_write_settle: printed: V31 - V0 within 0.47 mV of its settled value, worst of the writes 0 -> 15, 15 -> 0, 7 -> 8 | <= 2 us | 0.439 / 0.440 | 0.574 / 0.575 | - / - | 0.323 / 0.323 | - / - |
 | trim_sweep_error: printed: V31 - V0 read 2 us after each write of a trim sweep 0..15, against the settled span | -0.47..0.47 mV | 0.00989 / 0.00961 | -0.00991 / -0.00885 | - / - | 0.0100 / 0.00982 | - / - |
 | trim_sweep_code: printed: trim code picked from the 2 us readings against the settled ones, targets 360, 400, 440 mV | <= 0 codes | 0 / 0 | 0 / 0 | - / - | 0 / 0 | - / - |
 
-Every row of the specification is met at every corner on both runs, the model rows
+Not printed by these runs: settle6_rise, settle6_fall, dnl6_max, dnl6_min, inl6_max, inl6_min, function6_tt, function6, model6_rise, model6_fall, model6_worst, phase_function_tt, phase_function, phase_settle.
+
+Every row of the 5-bit specification is met at every corner on both runs, the model rows
 included: the Verilog-A model's full-scale settling agrees with the transistors' within
 10 % (limit 15 %; the model rows come from the model bench, which simulates the model and
-the transistors at the same corner). The extracted run ends SIGNOFF PASS, and its three
-planted faults are caught: the bias start-up device left out (startup), the MSB bit
-driver's outputs crossed (function_tt) and the output buffer's sink mirror written 1:1
-(function_tt). `signoff/pending` is empty. The datasheet gives the same
-figures as min, typical and max.
+the transistors at the same corner). The rows of the 6-bit mode and of the phase steps
+through a behavioural PLL are not built yet. They are listed under the table as not printed
+and stand in `signoff/pending`, together with the drawn top level and leaf blocks, which is
+why the whole circuit's sign-off ends SIGNOFF OPEN rather than PASS. Its four planted faults
+are caught: the bias start-up device left out (startup), the MSB bit driver's outputs
+crossed (function_tt), the output buffer's sink mirror written 1:1 (function_tt) and the
+same mirror at a quarter of its ratio (settle_fall_hump), the last one with the model bench
+still running, so that it moves the model's figures (design notes). The datasheet gives the
+same figures as min, typical and max.
 
 ### Drawn core
 
 The core is 105.67 x 94.05 um (9938 um2), drawn by `layout/core.py` from unit devices that
-the kit's Magic generators write. `signoff run signoff/rigtap_core.toml` in the CI run at commit 6ddd5dd (the same figures as
-at 883c407):
-SIGNOFF PASS, with zero DRC errors (KLayout deck and Magic), LVS matched, the core's own
-settling row core_settle met on the extracted netlist (dacin within 1 mV after a full-scale
-code step, worst direction, loaded by the real output buffer; at most 20 ns):
+the kit's Magic generators write. `signoff run signoff/rigtap_core.toml` in the CI run at
+commit 9fe668d: SIGNOFF PASS, with zero DRC errors (KLayout deck and Magic), LVS matched, the
+core's own settling row core_settle met on the extracted netlist (dacin within 1 mV after a
+full-scale code step, worse direction, loaded by the real output buffer, which the real bias
+cell feeds; at most 20 ns):
 
 | corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| core_settle (ns, extracted) | 14.2 | 15.5 | 16.3 | 12.1 | 12.6 |
+| core_settle (ns, extracted) | 14.1 | 19.0 | 16.3 | 11.8 | 10.3 |
 
 and the planted fault (two adjacent string taps swapped in the layout script) caught by LVS.
-dacin carries about 118.6 fF against the plan's 120 fF budget, buffer input included (the
+dacin carries about 118.1 fF against the plan's 120 fF budget, buffer input included (the
 design notes say how each part was found); its extracted wiring is 15.2 fF and the whole
 core's 1181 fF, as `make extract` prints them. The top level is not drawn.
 
@@ -149,10 +170,12 @@ extracts it and merges its fingers for the whole-circuit benches; `make blocks
 CORNER=ss_cold` runs the block benches at one corner; `make crossed` runs each block's
 shortest bench at the crossed corners (outside CI); `make signoff` runs the whole-circuit
 sign-off; `make datasheet` reruns the benches behind the datasheet's curves with nominal
-devices and redraws doc/*.png (a few minutes; CI does not run it). CI runs `bash .ci/run`: it installs what is missing, builds the layout and its
-extraction, runs `make test`, runs `signoff run` on both configurations side by side and
-prints `signoff/pending`. On a clean clone at commit 6ddd5dd it took 1205 s on 8 cores (795 s at 2ae1d7e, before
-the model bench).
+devices and redraws doc/*.png (a few minutes; CI does not run it). CI runs `bash .ci/run`:
+it installs what is missing, builds the layout and its extraction, runs `make test`, runs
+`signoff run` on both configurations side by side and prints `signoff/pending`. On a clean
+clone at commit 9fe668d it took 2731 s on 8 cores, over the 30 minutes that CI aims at
+(at 6ddd5dd it had taken 1205 s). The runs are CPU-bound: in that CI run one linearity run
+at tt took 110 s with eight runs side by side, and the same run took 43 s alone afterwards.
 
 ## Tools
 
@@ -188,4 +211,4 @@ PyPI's klayout otherwise).
 | rigtap/ | measurement code: settling, DNL and INL, loop gain, noise, the trim picker and the tester's trim tool (trim.py), the span, trim_step and model command benches (model.py, with its fits in modelfit.py), the crossed corners' models, the finger merging of the extracted core (fingers.py), its wiring capacitance (wiring.py), the results table (table.py) and the datasheet's curves (plots.py) |
 | tests/ | tests of that code; tests/cases/ holds the trim cases and the trim tool's readings files, tests/faults/ the planted faults' patches |
 | signoff/ | rigtap.toml (whole circuit) and rigtap_core.toml (drawn core), their locked limits and the pending list |
-| doc/ | the datasheet and its curves (made by `make datasheet`), design notes (failures, fixes, on-resistance sweeps, crossed corners), the review table and the layout picture |
+| doc/ | the datasheet and its curves (made by `make datasheet`), design notes (failures, fixes, on-resistance sweeps, crossed corners), the design review table (design_review.rst) and the layout picture |

@@ -56,11 +56,14 @@ samples where a row has them (DNL, INL, span, headroom); typ is the median at tt
 side by side:
 
 - schematic: `signoff sim signoff/rigtap.toml` with every bench and `--schematic` at commit
-  e8e6211: every block as its transistor schematic, the core without wire loads inside it;
-- extracted: `signoff run signoff/rigtap.toml` at commit e8e6211, the sign-off: the core as
-  its extracted layout (capacitance only), the other blocks as schematics with wire
-  estimates between blocks. `bash .ci/run` on a clean clone at commit
-  6ddd5dd gave the same values.
+  5a555ba: every block as its transistor schematic, the core without wire loads inside it;
+- extracted: `bash .ci/run` on a clean clone at commit 9fe668d (the same circuit and benches;
+  it adds only design notes), whose `signoff run signoff/rigtap.toml` is the sign-off: the
+  core as its extracted layout (capacitance only), the other blocks as schematics with wire
+  estimates between blocks.
+
+The rows of the 6-bit mode and of the phase steps are not built yet, so they have no
+figure and are listed under the table.
 
 A limit in brackets is a stretch goal, printed and not required; "printed" rows have no
 limit. A dash is a run that does not measure that row. The table is printed by
@@ -68,7 +71,7 @@ limit. A dash is a run that does not measure that row. The table is printed by
 
 | row | limit | schematic min | schematic typ | schematic max | extracted min | extracted typ | extracted max |
 |---|---|---|---|---|---|---|---|
-| settle_rise: code 0 to 31, settled within 5 mV | <= 100 ns (stretch <= 60 ns) | 12.7 | 19.8 | 29.8 | 12.9 | 20.1 | 30.1 |
+| settle_rise: code 0 to 31, settled within 5 mV | <= 100 ns (stretch <= 60 ns) | 12.7 | 19.8 | 29.8 | 13.0 | 20.1 | 30.1 |
 | settle_fall: code 31 to 0, settled within 5 mV | <= 100 ns (stretch <= 60 ns) | 15.2 | 24.6 | 39.9 | 15.5 | 25.0 | 40.5 |
 | dnl_max: largest DNL over codes 1..31 | <= 0.3 LSB | 0.0282 | 0.0362 | 0.0516 | 0.0210 | 0.0295 | 0.0461 |
 | dnl_min: smallest DNL over codes 1..31 | >= -0.3 LSB | -0.0500 | -0.0373 | -0.0240 | -0.0465 | -0.0367 | -0.0187 |
@@ -87,17 +90,32 @@ limit. A dash is a run that does not measure that row. The table is printed by
 | startup: from the supply reaching its value to the output settled within 5 mV | <= 20 us | 4.89 | 6.40 | 8.08 | 4.90 | 6.42 | 8.11 |
 | power: supply power at code 16, from a transient | <= 1.5 mW | 0.831 | 0.831 | 0.831 | 0.831 | 0.831 | 0.831 |
 | function_tt, function: worst \|output - ideal\| over all 32 codes | <= 1 LSB | 0.0491 | 0.0610 | 0.106 | 0.0490 | 0.0621 | 0.107 |
-| model_rise: model against transistors: half-LSB settling, code 0 to 31, trim 15 | -15..15 % | -9.25 | -0.440 | 6.63 | -9.71 | -0.924 | 6.76 |
-| model_fall: model against transistors: half-LSB settling, code 31 to 0, trim 15 | -15..15 % | -8.35 | -3.76 | -0.929 | -9.54 | -4.60 | -1.42 |
+| model_rise: model against transistors: settling within 5 mV (the settle rows' half-LSB band), code 0 to 31, trim 15 | -15..15 % | -9.30 | -0.496 | 6.57 | -9.76 | -0.982 | 6.71 |
+| model_fall: model against transistors: settling within 5 mV (the settle rows' half-LSB band), code 31 to 0, trim 15 | -15..15 % | -8.31 | -3.73 | -0.908 | -9.51 | -4.58 | -1.41 |
 | model_worst: printed: model's worst settling within 5 mV over all 992 code transitions | <= 100 ns | 17.9 | 26.8 | 39.6 | 18.1 | 27.0 | 39.9 |
+| settle6_rise: 6-bit: code 0 to 63, settled within 2.5 mV | <= 100 ns (stretch <= 60 ns) | - | - | - | - | - | - |
+| settle6_fall: 6-bit: code 63 to 0, settled within 2.5 mV | <= 100 ns (stretch <= 60 ns) | - | - | - | - | - | - |
+| dnl6_max: 6-bit: largest DNL over codes 1..63 | <= 0.3 LSB6 | - | - | - | - | - | - |
+| dnl6_min: 6-bit: smallest DNL over codes 1..63 | >= -0.3 LSB6 | - | - | - | - | - | - |
+| inl6_max: 6-bit: largest INL against the endpoint line | <= 0.5 LSB6 | - | - | - | - | - | - |
+| inl6_min: 6-bit: smallest INL against the endpoint line | >= -0.5 LSB6 | - | - | - | - | - | - |
+| function6_tt, function6: 6-bit: worst \|output - ideal\| over all 64 codes | <= 1 LSB6 | - | - | - | - | - | - |
+| model6_rise: model against transistors: settling within 2.5 mV, 6-bit code 0 to 63, trim 15 | -15..15 % | - | - | - | - | - | - |
+| model6_fall: model against transistors: settling within 2.5 mV, 6-bit code 63 to 0, trim 15 | -15..15 % | - | - | - | - | - | - |
+| model6_worst: printed: model's worst settling within 2.5 mV over all 4032 6-bit code transitions | <= 100 ns | - | - | - | - | - | - |
+| phase_function_tt, phase_function: worst \|measured phase step - k T/31\| over the bench's codes | <= 1 steps | - | - | - | - | - | - |
+| phase_settle: printed: code edge to the clock phase within a quarter step of its final value, code 0 to 31 | printed ns | - | - | - | - | - | - |
 | outbuf_tail_headroom: output buffer tail VDS over vdsat at code 0, trim 15 | >= 0 mV | 52.4 | - | 68.9 | 49.4 | - | 69.8 |
 | outbuf_pair_headroom: output buffer input pair VDS over vdsat at code 0, trim 15, worse device | >= 0 mV | 744 | - | 768 | 743 | - | 772 |
 | outbuf_tail_current: printed: output buffer tail current at code 0 over its code-16 value, trim 15 | printed | 0.937 | - | 0.947 | 0.935 | - | 0.947 |
-| settle_rise_hump: code 0 to 31: largest excursion from the final value after the output first enters the 5 mV band | <= 2.5 mV | 0.669 | 0.932 | 1.31 | 0.707 | 0.971 | 1.32 |
-| settle_fall_hump: code 31 to 0: largest excursion from the final value after the output first enters the 5 mV band | <= 2.5 mV | 0.891 | 1.42 | 2.21 | 0.893 | 1.45 | 2.26 |
+| outbuf_tail_code16: printed: output buffer tail current at code 16, trim 15, from the real bias cell (sized for 40 uA) | printed uA | 27.0 | - | 31.6 | 27.0 | - | 31.6 |
+| settle_rise_hump: code 0 to 31: largest excursion from the final value after the output first enters the 5 mV band | <= 2.5 mV | 0.667 | 0.930 | 1.31 | 0.706 | 0.970 | 1.32 |
+| settle_fall_hump: code 31 to 0: largest excursion from the final value after the output first enters the 5 mV band | <= 2.5 mV | 0.887 | 1.42 | 2.19 | 0.889 | 1.44 | 2.24 |
 | trim_write_settle: printed: V31 - V0 within 0.47 mV of its settled value, worst of the writes 0 -> 15, 15 -> 0, 7 -> 8 | <= 2 us | 0.323 | 0.439 | 0.574 | 0.323 | 0.440 | 0.575 |
 | trim_sweep_error: printed: V31 - V0 read 2 us after each write of a trim sweep 0..15, against the settled span | -0.47..0.47 mV | -0.00991 | 0.00989 | 0.0100 | -0.00885 | 0.00961 | 0.00982 |
 | trim_sweep_code: printed: trim code picked from the 2 us readings against the settled ones, targets 360, 400, 440 mV | <= 0 codes | 0 | 0 | 0 | 0 | 0 | 0 |
+
+Not printed by these runs: settle6_rise, settle6_fall, dnl6_max, dnl6_min, inl6_max, inl6_min, function6_tt, function6, model6_rise, model6_fall, model6_worst, phase_function_tt, phase_function, phase_settle.
 
 ## Trim procedure
 
@@ -130,8 +148,9 @@ slowest); the 20 us wait is the specification's start-up limit.
 ## Dynamic behaviour
 
 The curves are drawn by `make datasheet` from `signoff sim` runs with nominal devices and
-the core extracted; each names its run and commit in its footer (448627c, whose circuit and
-benches are those of the table's runs; the noise bench there also writes the spectrum).
+the core extracted; each names its run and commit in its footer (448627c). The circuit of
+those runs differs from the table's only by the wire estimates on the bias lines and vref
+(20 to 30 fF each), added since; the curves were not drawn again.
 
 ![full-scale steps at every corner](steps.png)
 
@@ -154,7 +173,8 @@ output buffer's slew and small-step settling envelope through the tree's resista
 core's delay, the whole circuit's DC levels) and compares its full-scale settling at trim 15
 with the transistors'. The model rows compare settling at the settle rows' 5 mV band, which
 lies under half an LSB at every trim. Half an LSB is S/62, 5.32 mV at trim 0 and 7.58 mV at
-trim 15. From the extracted run (`signoff run signoff/rigtap.toml` at commit e8e6211, the core extracted):
+trim 15. From the extracted run (the model bench of `signoff run signoff/rigtap.toml` in the CI
+run at commit 9fe668d, the core extracted):
 
 | corner | voff (mV) | s0 (mV) | s0 + 15 ds (mV) | tau (ns) | sr_rise (V/us) | sr_fall (V/us) | tdel (ns) | rise: transistors / model (ns) | fall: transistors / model (ns) | worst of 992 transitions (model) |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -169,7 +189,8 @@ The full-scale fall is the slowest of all 992 code transitions at every corner.
 ## Layout
 
 The drawn core (string, tap tree and bit drivers) is 105.67 x 94.05 um, 9938 um2, with zero
-DRC errors (KLayout's deck and Magic) and an LVS match in `signoff run signoff/rigtap_core.toml` (the CI run at commit 6ddd5dd).
+DRC errors (KLayout's deck and Magic) and an LVS match in `signoff run
+signoff/rigtap_core.toml` (the CI run at commit 9fe668d).
 
 ![the drawn core](layout.png)
 

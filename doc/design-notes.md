@@ -317,7 +317,12 @@ that BSIM's vdsat is low in weak inversion; an EKV estimate of the saturation vo
   CI run that landed that commit was reported at 2272 s for the whole of .ci/run; where
   the other 1400 s went was not found, since that run's logs are not kept. `bash .ci/run`
   on a clean clone at commit 2ae1d7e, alone on the machine, took 795 s; at 6ddd5dd, with
-  the model bench at every corner, 1205 s.
+  the model bench at every corner, 1205 s. At 9fe668d, with the fault outbuf sink quarter
+  added, it took 2731 s alone on the machine, over CI's 30-minute aim. The runs are bound by
+  the cores: one linearity run at tt took 110 s inside that CI run, with eight ngspice runs
+  side by side, and 43 s when run alone right after it (`signoff sim signoff/rigtap.toml
+  linearity --corner tt --samples 0 --at trim=15`). The benches themselves were not changed
+  in a way that adds runs, besides the fault's ten settle runs.
 - dacin's total capacitance has no bench of its own. An AC current probe on dacin in
   core_step, with the string ends held as AC ground, read 277 fF at code 0 and 415 fF at
   code 31 at tt: it sees the tree's nets behind the closed switches and the string taps
