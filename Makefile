@@ -1,4 +1,6 @@
 # Rigtap: build, tests, benches and sign-off
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 CORNER ?= tt
 PYTHON ?= python3
 BLOCK_BENCHES := $(basename $(notdir $(wildcard bench/blocks/*_tb.sp)))
@@ -24,9 +26,10 @@ pydeps:
 test: pydeps
 	$(PYTHON) -m pytest -q tests
 
-# the main job: the whole circuit, with the drawn core extracted, through all 32 codes at typical
+# the main job: the whole circuit, with the drawn core extracted, through all 32 codes at
+# typical; it prints what it measured and judges nothing (make signoff does)
 run: pydeps extract
-	signoff sim signoff/rigtap.toml function --corner tt
+	$(PYTHON) -m rigtap.job function --corner tt --out build/run
 
 # block benches, one run folder each: make blocks CORNER=ss_cold
 blocks: $(BLOCK_BENCHES)
@@ -73,24 +76,23 @@ extract: layout
 layout-picture: layout
 	klayout -zz -r layout/picture.py
 
-# the datasheet's curves, doc/*.png, from signoff sim runs with nominal devices, drawn by
+# the datasheet's curves, doc/*.png, from rigtap.job runs with nominal devices, drawn by
 # rigtap.plots (outside CI; a few minutes). Each run's folder under build/datasheet/ keeps its
-# command line, and commit.txt the commit, for the curves' footers. On a shared machine:
-# make datasheet DATASHEET_JOBS=2
+# command line, and commit.txt the commit, for the curves' footers. The span runs read all 16
+# trim codes at each corner (span_sweep), which the sign-off's span bench does not. On a
+# shared machine: make datasheet DATASHEET_JOBS=2
 DATASHEET := build/datasheet
 DATASHEET_JOBS ?= 4
 DATASHEET_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
-DATASHEET_TRIMS := trim=0,15
-datasheet_sim = signoff sim signoff/rigtap.toml $(2) --samples 0 -j $(DATASHEET_JOBS) --out $(DATASHEET)/$(1)
-datasheet_run = $(call datasheet_sim,$(1),$(2)) && echo '$(call datasheet_sim,$(1),$(2))' > $(DATASHEET)/$(1)/command.txt
+datasheet_run = $(PYTHON) -m rigtap.job $(2) -j $(DATASHEET_JOBS) --out $(DATASHEET)/$(1) | tee $(DATASHEET)/$(1).txt
 
 datasheet: pydeps layout-picture extract
 	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
 	rm -rf $(DATASHEET) && mkdir -p $(DATASHEET)
 	$(PYTHON) -m rigtap.plots commit > $(DATASHEET)/commit.txt
-	$(call datasheet_run,levels,linearity --corner $(DATASHEET_CORNERS) --at $(DATASHEET_TRIMS))
-	$(call datasheet_run,settle,settle --corner $(DATASHEET_CORNERS) --at trim=15)
-	$(call datasheet_run,span,span --corner $(DATASHEET_CORNERS))
+	$(call datasheet_run,levels,linearity --corner $(DATASHEET_CORNERS) --trim 0,15)
+	$(call datasheet_run,settle,settle --corner $(DATASHEET_CORNERS) --trim 15)
+	$(call datasheet_run,span,span_sweep --corner $(DATASHEET_CORNERS))
 	$(call datasheet_run,noise,noise --corner tt)
 	$(call datasheet_run,loops,outbuf_loop refbuf_loop --corner tt)
 	$(PYTHON) -m rigtap.plots $(DATASHEET) doc

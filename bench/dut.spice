@@ -3,7 +3,6 @@
 * vstart = 0 ramps the supply from zero; one with vstart = vdd starts from the
 * operating point at full supply.
 .include netlist/refbuf.spice
-.include netlist/core.spice
 .include netlist/rigtap.spice
 
 * supply

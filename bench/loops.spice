@@ -2,7 +2,6 @@
 * loop, a voltage source from the amplifier's output side (a) to the side (b) that
 * leads back to its input, and a current source into a. Sources as on dut.spice.
 .include netlist/refbuf.spice
-.include netlist/core.spice
 .include netlist/rigtap.spice
 
 * supply, reference and pins
