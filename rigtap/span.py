@@ -4,14 +4,18 @@ Run by signoff once for each corner and mismatch sample. The die is trimmed
 once at 1.8 V and 27 C (the tester) at the corner's process with the sample's
 mismatch: V(0) and V(31) at all 16 trim codes, and the trim procedure picks a
 code for each target span. The span with that code is then read at the
-corner's supply and temperature. The error of a code picked at the corner
-itself, and the error at trim code 8 before any trim, are printed too.
+corner's supply and temperature, together with the span at trim code 8 before
+any trim. Every DC point here is a cold start, so the corner reads only those
+codes, at most four. With --every-trim it reads all 16, and also prints the
+error of a code picked at the corner itself (the datasheet's span run).
 """
 
 import os
 import subprocess
 import sys
 from pathlib import Path
+
+import numpy as np
 
 from . import trim
 from .spiceio import check_converged, read_wrdata
@@ -22,7 +26,7 @@ TOLERANCE = 0.02
 TESTER_VDD = 1.8
 TESTER_TEMP = 27
 
-DECK = """* Rigtap span at {what}: V(0) and V(31) at trim codes {first} to {last} in steps of {step}
+DECK = """* Rigtap span at {what}: V(0) and V(31) at trim codes {trims}
 .include {header}
 .include {netlist}
 .param vstart={{vdd}} tramp=1n trim=0
@@ -45,26 +49,40 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(out) v(trim_sel) v(sel)
-dc vtrimsel {first} {last} {step} vsel 0 31 31
-wrdata {data} v(out) v(trim_sel) v(sel)
+{sweeps}
 .endc
 .end
 """
 
+SWEEP = """dc vtrimsel {first} {last} {step} vsel 0 31 31
+wrdata {data} v(out) v(trim_sel) v(sel)"""
+
+
+def sweeps(trims):
+    """(first, last, step) of the DC sweeps that reach the trim codes: one sweep when they
+    are evenly spaced (every code, or 0 and 15 alone), else one for each code."""
+    trims = sorted(trims)
+    if len(set(trims)) != len(trims) or not trims or not 0 <= trims[0] <= trims[-1] <= 15:
+        raise ValueError(f"trim codes {trims} are not distinct codes within 0..15")
+    step = trims[1] - trims[0] if len(trims) > 1 else 1
+    if trims == list(range(trims[0], trims[-1] + 1, step)):
+        return [(trims[0], trims[-1], step)]
+    return [(code, code, 1) for code in trims]
+
 
 def readings(folder, what, conditions, trims=range(16)):
-    """{trim: (V(0), V(31))} from one ngspice run, at trim codes evenly spaced from 0 to 15
-    (every code, or 0 and 15 alone)."""
-    trims = list(trims)
-    step = trims[1] - trims[0] if len(trims) > 1 else 1
-    if trims != list(range(trims[0], trims[-1] + 1, step)) or not 0 <= trims[0] <= trims[-1] <= 15:
-        raise ValueError(f"trim codes {trims} are not evenly spaced within 0..15")
+    """{trim: (V(0), V(31))} from one ngspice run at the given trim codes."""
+    trims = sorted(trims)
+    ranges = sweeps(trims)
     deck = folder / f"span_{what}.sp"
-    data = folder / f"span_{what}.dat"
+    data = [folder / (f"span_{what}.dat" if len(ranges) == 1 else f"span_{what}_trim{first}.dat")
+            for first, _, _ in ranges]
     log = folder / f"span_{what}.log"
     deck.write_text(DECK.format(
         what=what, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-        conditions=conditions, data=data, first=trims[0], last=trims[-1], step=step))
+        conditions=conditions, trims=" ".join(map(str, trims)),
+        sweeps="\n".join(SWEEP.format(first=first, last=last, step=step, data=path)
+                         for (first, last, step), path in zip(ranges, data))))
     with open(log, "w") as out:
         result = subprocess.run(["ngspice", "-b", str(deck)], stdout=out, stderr=subprocess.STDOUT)
     if result.returncode != 0:
@@ -72,7 +90,16 @@ def readings(folder, what, conditions, trims=range(16)):
     if any(line.startswith("Error") for line in log.read_text().splitlines()):
         raise RuntimeError(f"ngspice reported an error on {deck}, see {log}")
     check_converged(log)
-    return pairs(read_wrdata(data, ["v(out)", "v(trim_sel)", "v(sel)"], min_rows=2 * len(trims)), trims)
+    names = ["v(out)", "v(trim_sel)", "v(sel)"]
+    tables = [read_wrdata(path, names, min_rows=2 * ((last - first) // step + 1))
+              for (first, last, step), path in zip(ranges, data)]
+    return pairs({name: np.concatenate([table[name] for table in tables]) for name in names}, trims)
+
+
+def corner_trims(tester):
+    """The trim codes that the corner's rows read: the tester's pick for each target and the
+    untrimmed code."""
+    return sorted({trim.pick_trim(tester, target_mv * 1e-3)[0] for target_mv in TARGETS_MV} | {UNTRIMMED_CODE})
 
 
 def pairs(table, trims=range(16)):
@@ -103,8 +130,9 @@ def figures(tester, corner):
         error = (corner_spans[code] - target) / target
         result[f"err_{target_mv}_pct"] = 100 * error
         result[f"code_{target_mv}"] = code
-        _, _, retrimmed = trim.pick_trim(corner, target)
-        result[f"retrim_{target_mv}_pct"] = 100 * retrimmed
+        if len(corner) == 16:
+            _, _, retrimmed = trim.pick_trim(corner, target)
+            result[f"retrim_{target_mv}_pct"] = 100 * retrimmed
         result[f"raw_{target_mv}_pct"] = 100 * (corner_spans[UNTRIMMED_CODE] - target) / target
         if abs(error) > TOLERANCE:
             missed.append((target_mv, code, error))
@@ -114,7 +142,7 @@ def figures(tester, corner):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     tester = readings(folder, "tester", f".param vdd={TESTER_VDD}\n.temp {TESTER_TEMP}\n")
-    corner = readings(folder, "corner", "")
+    corner = readings(folder, "corner", "", range(16) if "--every-trim" in sys.argv else corner_trims(tester))
     result, missed = figures(tester, corner)
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
