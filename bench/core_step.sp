@@ -47,7 +47,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(dacin) @m.xbuf.xmt.msky130_fd_pr__nfet_01v8[id]
-tran 50p $&tend 0 50p
+* largest step 200 ps: at ss_cold, the slowest corner, settle_ns moved 2 ps against 50 ps
+tran 50p $&tend 0 200p
 wrdata core_step.dat v(dacin)
 echo "rise $&trise" > core_step.edges
 echo "fall $&tfall" >> core_step.edges

@@ -17,7 +17,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(out) v(xdut.rt) v(xdut.rb)
-tran 0.2n 1.3u
+* largest step 0.5 ns: at ff_hot trim 15, the largest hump, fall_hump_mv moved 4 uV against 0.2 ns
+tran 0.2n 1.3u 0 0.5n
 wrdata settle.dat v(out) v(xdut.rt) v(xdut.rb)
 let tend = 1.3e-6
 echo "rise $&trise" > settle.edges
