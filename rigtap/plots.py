@@ -3,10 +3,11 @@
     python3 -m rigtap.plots commit           the commit to name in the footers
     python3 -m rigtap.plots BUILD DOC        draws the curves from BUILD into DOC
 
-BUILD holds commit.txt and one `signoff sim --out` folder for each group of runs (levels,
-settle, span, noise, loops), each with the command line that made it in command.txt. Every
-curve carries a footer naming that command, the bench, whether the core was its extracted
-layout or its schematic, and the commit. A missing or garbled file raises. matplotlib is
+BUILD holds commit.txt and one `python3 -m rigtap.job --out` folder for each group of runs
+(levels, settle, span, noise, loops), each with the command line that made it in
+command.txt and the netlists it simulated in cells.spice. Every curve carries a footer
+naming that command, the bench, whether the core was its extracted layout or its
+schematic, and the commit. A missing or garbled file raises. matplotlib is
 imported only to draw, so the tests of the reading code run without it.
 """
 
@@ -43,7 +44,7 @@ def commit():
 
 
 class Run:
-    """One `signoff sim --out` folder: its command, benches, corners and core netlist."""
+    """One `python3 -m rigtap.job --out` folder: its command, benches, corners and core netlist."""
 
     def __init__(self, folder):
         self.folder = Path(folder)
@@ -52,8 +53,8 @@ class Run:
             raise SpiceOutputError(f"{command_file}: no such file")
         self.command = command_file.read_text().strip()
         words = self.command.split()
-        if words[:2] != ["signoff", "sim"] or len(words) < 4 or "\n" in self.command:
-            raise SpiceOutputError(f"{command_file}: not a signoff sim command: {self.command!r}")
+        if words[:3] != ["python3", "-m", "rigtap.job"] or len(words) < 4 or "\n" in self.command:
+            raise SpiceOutputError(f"{command_file}: not a rigtap.job command: {self.command!r}")
         self.benches = []
         for word in words[3:]:
             if word.startswith("-"):
@@ -65,7 +66,7 @@ class Run:
         for bench in self.benches:
             if not (self.folder / "spec" / bench).is_dir():
                 raise SpiceOutputError(f"{self.folder}: no runs of bench {bench}")
-        self.core = core_netlist(self.folder / "netlists")
+        self.core = core_netlist(self.folder / "cells.spice")
         commit_file = self.folder.parent / "commit.txt"
         if not commit_file.is_file():
             raise SpiceOutputError(f"{commit_file}: no such file")
@@ -86,19 +87,16 @@ class Run:
                 f"other blocks: schematics; commit {self.commit}; made by make datasheet")
 
 
-def core_netlist(netlists):
-    """Which netlist of the core a run simulated: its extracted layout or its schematic."""
-    extracted = netlists / "core.spice"
-    schematic = netlists / "core.schematic.spice"
-    if extracted.is_file() and schematic.is_file():
-        raise SpiceOutputError(f"{netlists}: both a schematic and an extracted core")
-    if extracted.is_file():
-        if "extracted" not in extracted.read_text().split("\n", 1)[0]:
-            raise SpiceOutputError(f"{extracted}: does not say that it is extracted")
-        return "extracted layout (capacitance only)"
-    if schematic.is_file():
-        return "schematic"
-    raise SpiceOutputError(f"{netlists}: no netlist of the core")
+def core_netlist(cells):
+    """Which netlist of the core a run simulated, from the first line of its cells file:
+    "core as its extracted layout" or "core as its schematic"."""
+    if not cells.is_file():
+        raise SpiceOutputError(f"{cells}: no such file")
+    first = cells.read_text().split("\n", 1)[0]
+    extracted, schematic = "core as its extracted layout" in first, "core as its schematic" in first
+    if extracted == schematic:
+        raise SpiceOutputError(f"{cells}: does not say which netlist of the core it holds")
+    return "extracted layout (capacitance only)" if extracted else "schematic"
 
 
 # ---- reading the benches' files
@@ -293,7 +291,7 @@ def draw_span(run, path):
     plt = pyplot()
     fig, (ax_span, ax_diff) = plt.subplots(2, 1, figsize=SIZE, sharex=True, height_ratios=(1.2, 1))
     codes = np.arange(transfer.TRIMS)
-    spans = {corner: read_spans(run.bench_dir("span", corner)) for corner in run.corners}
+    spans = {corner: read_spans(run.bench_dir("span_sweep", corner)) for corner in run.corners}
     if "tt" not in spans:
         raise SpiceOutputError(f"{run.folder}: no run at tt, whose tester reading is the reference")
     mv = {corner: tuple(np.array([reading[t] for t in codes]) * 1e3 for reading in pair)

@@ -75,19 +75,18 @@ def test_noise_sweep_without_1mhz_or_garbled_raises(tmp_path, frequencies):
         plots.read_noise(noise_folder(tmp_path, 2.6e-8, frequencies))
 
 
-def run_folder(tmp_path, command, core="core.spice", first_line="* core, extracted by the project"):
+def run_folder(tmp_path, command, core="core as its extracted layout"):
     folder = tmp_path / "settle"
     (folder / "spec" / "settle").mkdir(parents=True)
-    (folder / "netlists").mkdir()
-    if core:
-        (folder / "netlists" / core).write_text(first_line + "\n")
+    if core is not None:
+        (folder / "cells.spice").write_text(f"* cells: bias, refamp, trimsel, outbuf as schematics; {core}\n")
     if command is not None:
         (folder / "command.txt").write_text(command + "\n")
     (tmp_path / "commit.txt").write_text("abc1234+changes\n")
     return folder
 
 
-COMMAND = "signoff sim signoff/rigtap.toml settle --corner tt,ss_cold --at trim=15 --out build/datasheet/settle"
+COMMAND = "python3 -m rigtap.job settle --corner tt,ss_cold --trim 15 -j 4 --out build/datasheet/settle"
 
 
 def test_run_names_command_bench_core_and_commit(tmp_path):
@@ -96,16 +95,17 @@ def test_run_names_command_bench_core_and_commit(tmp_path):
     assert run.core.startswith("extracted layout")
     footer = run.footer()
     assert COMMAND in footer and "abc1234+changes" in footer
-    schematic = plots.Run(run_folder(tmp_path / "s", COMMAND, core="core.schematic.spice", first_line="* core"))
+    schematic = plots.Run(run_folder(tmp_path / "s", COMMAND, core="core as its schematic"))
     assert schematic.core == "schematic"
 
 
 @pytest.mark.parametrize("command, core", [
-    (None, "core.spice"),                                      # no command.txt
-    ("ngspice -b run.sp", "core.spice"),                       # not a signoff sim
-    ("signoff sim signoff/rigtap.toml settle --out x", "core.spice"),   # no corner
-    (COMMAND.replace(" settle ", " noise ", 1), "core.spice"),  # a bench with no runs here
-    (COMMAND, None),                                           # no core netlist
+    (None, "core as its extracted layout"),                    # no command.txt
+    ("ngspice -b run.sp", "core as its extracted layout"),     # not a rigtap.job
+    ("python3 -m rigtap.job settle --out x", "core as its extracted layout"),   # no corner
+    (COMMAND.replace(" settle ", " noise ", 1), "core as its extracted layout"),  # a bench with no runs here
+    (COMMAND, None),                                           # no cells file
+    (COMMAND, "core"),                                         # a cells file that names no core netlist
 ])
 def test_run_without_its_record_raises(tmp_path, command, core):
     with pytest.raises(SpiceOutputError):
