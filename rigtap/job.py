@@ -57,10 +57,11 @@ def cells_file(settings, schematic):
         else:
             lines[0] += f"{cell['name']} as its extracted layout"
             includes.append(ROOT / cell["extracted"])
+            if not includes[-1].is_file():
+                raise JobError(f"{includes[-1]}: no such netlist (make extract)")
     for path in includes:
         if not path.is_file():
-            hint = " (make extract)" if "extracted" in path.parts else ""
-            raise JobError(f"{path}: no such netlist{hint}")
+            raise JobError(f"{path}: no such netlist")
     return "\n".join(lines + [f".include {path}" for path in includes]) + "\n"
 
 
