@@ -84,13 +84,14 @@ layout-picture: layout
 DATASHEET := build/datasheet
 DATASHEET_JOBS ?= 4
 DATASHEET_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+DATASHEET_TRIMS := 0,15
 datasheet_run = $(PYTHON) -m rigtap.job $(2) -j $(DATASHEET_JOBS) --out $(DATASHEET)/$(1) | tee $(DATASHEET)/$(1).txt
 
 datasheet: pydeps layout-picture extract
 	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
 	rm -rf $(DATASHEET) && mkdir -p $(DATASHEET)
 	$(PYTHON) -m rigtap.plots commit > $(DATASHEET)/commit.txt
-	$(call datasheet_run,levels,linearity --corner $(DATASHEET_CORNERS) --trim 0,15)
+	$(call datasheet_run,levels,linearity --corner $(DATASHEET_CORNERS) --trim $(DATASHEET_TRIMS))
 	$(call datasheet_run,settle,settle --corner $(DATASHEET_CORNERS) --trim 15)
 	$(call datasheet_run,span,span_sweep --corner $(DATASHEET_CORNERS))
 	$(call datasheet_run,noise,noise --corner tt)
