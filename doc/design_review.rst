@@ -1,9 +1,9 @@
 Rigtap design review
 ====================
 
-The design review found thirty faults in three rounds: R1 to R11 in the plan, R12 to R17 in
-the first circuit as built, and R18 to R30 in the signed 5-bit circuit and the plan past the
-specification. The results come from two whole runs of one circuit and one set of
+The design review found thirty-two faults in four rounds: R1 to R11 in the plan, R12 to R17
+in the first circuit as built, R18 to R30 in the signed 5-bit circuit and the plan past the
+specification, and R31 and R32 in the repairs as landed. The results come from two whole runs of one circuit and one set of
 benches. The schematic run is ``signoff sim signoff/rigtap.toml`` with every bench and
 ``--schematic`` at commit 5a555ba (every block as its transistor schematic, the core without
 wire loads inside it). The extracted run is ``bash .ci/run`` on a clean clone at commit
@@ -351,3 +351,36 @@ later step of the project that will answer it.
      - Open. signoff/pending holds layout_top (the top is not drawn) and layout_leaves (bias,
        refamp, trimsel, refbuf and outbuf are not drawn) until kind-analog limits exist for
        the drawn leaves and top.
+   * - R31
+     - With the real bias cell the output buffer's tail carries 27.8 uA at ss_cold, not 40,
+       and core_settle has about 1 ns left (19.0 ns against 20). A level 0 sized like level
+       1 in the 6-bit tree adds about 1.5 kOhm on 118 fF, +1.1 ns: about 20.1 ns.
+     - serious
+     - The output buffer gets its design tail current at ss_cold from the real bias cell, or
+       is sized for what the cell gives, before the tree grows; or the tree's path comes
+       down.
+     - core_step at every corner after the reference amplifier's second cut and again with
+       the 6-bit core; bias_tb and headroom print the tail current
+     - Open. The reference amplifier's second cut answers it by the buffer's tail current
+       from the real bias cell, with core_step run at every corner; the 6-bit mode runs
+       core_step again on the 6-bit core. Until then core_settle stays 19.05 ns at ss_cold
+       (``bash .ci/run`` at commit f43353a, extracted core).
+   * - R32
+     - CI's CPU grows past its aim with the 6-bit mode: a clean-clone CI took about 21,000
+       core-seconds (span 6700, linearity 6100, core_step 2100, settle 1600), every
+       whole-circuit DC point is a cold start, and the span bench swept 16 trims at the
+       corner where its rows read at most 4.
+     - serious
+     - The span bench reads at the corner only the trims its rows read (at most 8 points);
+       core_step and settle take the largest step their bands need (200 ps and 0.5 ns); the
+       core's configuration runs on one core beside the whole circuit's. The retrim figures,
+       which need every trim at the corner, move to ``make datasheet`` (span_sweep).
+     - the CPU per bench, summed from the run folders of CI's sign-off runs; the values of
+       every row before and after
+     - Met. ``bash .ci/run`` on a clean clone at commit f43353a took 1557 s and about 10,200
+       core-seconds, 1069 of them in the planted faults (2731 s and about 21,000 at
+       9fe668d): span 2768, linearity 3907, core_step 368, settle 264. No row, sample or
+       corner was dropped. The span figures are the same digit for digit, and every other
+       figure stays within a tenth of its margin (design notes, "CI's CPU"). The 6-bit
+       mode's longer runs are still to come on top.
+

@@ -115,6 +115,12 @@ table is printed by `python3 -m rigtap.table` from the two runs' `spec/values.cs
 
 Not printed by these runs: settle6_rise, settle6_fall, dnl6_max, dnl6_min, inl6_max, inl6_min, function6_tt, function6, model6_rise, model6_fall, model6_worst, phase_function_tt, phase_function, phase_settle.
 
+Since those runs, the span bench reads at the corner only the trim codes its rows read, and
+settle and core_step take a coarser largest time step. `bash .ci/run` on a clean clone at
+commit f43353a gives the span figures digit for digit and every other figure of these rows
+within a tenth of its margin of the table (design notes, "CI's CPU"); the core_settle figures
+below are 14.2, 19.1, 16.3, 11.8 and 10.3 ns there.
+
 Every row of the 5-bit specification is met at every corner on both runs, the model rows
 included: the Verilog-A model's full-scale settling agrees with the transistors' within
 10 % (limit 15 %; the model rows come from the model bench, which simulates the model and
@@ -153,9 +159,18 @@ core's 1181 fF, as `make extract` prints them. The top level is not drawn.
 ## Running
 
 The main job, the whole circuit with the drawn core extracted, stepped through all 32 codes
-at typical (it draws and extracts the core first; about a minute):
+at typical (it draws and extracts the core first; about two minutes):
 
     make run
+
+It runs the function bench through `python3 -m rigtap.job` with nominal devices and prints
+what it measured, the worst |output - ideal| over the 32 codes and the code where it occurs:
+
+    function tt: err_lsb = 0.0620697, worst_code = 3
+
+It judges nothing and exits 0, or 1 when ngspice or the measurement fails or prints no
+figure. Judging the rows is the sign-off's (`make signoff`). The run's deck, log and
+waveform are in build/run/spec/function/tt.
 
 The tests of the measurement, trim and layout-merging code:
 
@@ -169,13 +184,15 @@ Other targets: `make layout` draws the core into build/layout/core.gds; `make ex
 extracts it and merges its fingers for the whole-circuit benches; `make blocks
 CORNER=ss_cold` runs the block benches at one corner; `make crossed` runs each block's
 shortest bench at the crossed corners (outside CI); `make signoff` runs the whole-circuit
-sign-off; `make datasheet` reruns the benches behind the datasheet's curves with nominal
-devices and redraws doc/*.png (a few minutes; CI does not run it). CI runs `bash .ci/run`:
-it installs what is missing, builds the layout and its extraction, runs `make test`, runs
-`signoff run` on both configurations side by side and prints `signoff/pending`. On a clean
-clone at commit 9fe668d it took 2731 s on 8 cores, over the 30 minutes that CI aims at
-(at 6ddd5dd it had taken 1205 s). The runs are CPU-bound: in that CI run one linearity run
-at tt took 110 s with eight runs side by side, and the same run took 43 s alone afterwards.
+sign-off; `make datasheet` reruns the benches behind the datasheet's curves through
+`rigtap.job` with nominal devices, including the span at all 16 trim codes at every corner
+(span_sweep, which the sign-off no longer runs), and redraws doc/*.png (about 10 minutes on
+three cores; CI does not run it). CI runs `bash .ci/run`: it installs what is missing, builds
+the layout and its extraction, runs `make test`, runs `signoff run` on both configurations
+side by side (the core's on one core, the whole circuit's on the others) and prints
+`signoff/pending`. On a clean clone at commit f43353a it took 1557 s on 8 cores, within the
+30 minutes that CI aims at (2731 s at 9fe668d), and about 10,200 core-seconds; the design
+notes give the CPU of each bench ("CI's CPU").
 
 ## Tools
 
@@ -208,7 +225,7 @@ PyPI's klayout otherwise).
 | bench/ | whole-circuit benches of the sign-off (plain ngspice decks) and core_step, the core's own bench; bench/blocks/ the block benches |
 | model/ | rigtap.va, the Verilog-A model for OpenVAF (`make build` compiles it into build/model/) |
 | layout/ | the drawn core: devices.tcl (unit devices from the kit's Magic generators), core.py (placement and wiring, klayout.db), picture.py (doc/layout.png) |
-| rigtap/ | measurement code: settling, DNL and INL, loop gain, noise, the trim picker and the tester's trim tool (trim.py), the span, trim_step and model command benches (model.py, with its fits in modelfit.py), the crossed corners' models, the finger merging of the extracted core (fingers.py), its wiring capacitance (wiring.py), the results table (table.py) and the datasheet's curves (plots.py) |
+| rigtap/ | measurement code: settling, DNL and INL, loop gain, noise, the trim picker and the tester's trim tool (trim.py), the span, trim_step and model command benches (model.py, with its fits in modelfit.py), the runs of the main job and the datasheet outside the sign-off (job.py), the crossed corners' models, the finger merging of the extracted core (fingers.py), its wiring capacitance (wiring.py), the results table (table.py) and the datasheet's curves (plots.py) |
 | tests/ | tests of that code; tests/cases/ holds the trim cases and the trim tool's readings files, tests/faults/ the planted faults' patches |
 | signoff/ | rigtap.toml (whole circuit) and rigtap_core.toml (drawn core), their locked limits and the pending list |
 | doc/ | the datasheet and its curves (made by `make datasheet`), design notes (failures, fixes, on-resistance sweeps, crossed corners), the design review table (design_review.rst) and the layout picture |

@@ -147,10 +147,11 @@ slowest); the 20 us wait is the specification's start-up limit.
 
 ## Dynamic behaviour
 
-The curves are drawn by `make datasheet` from `signoff sim` runs with nominal devices and
-the core extracted; each names its run and commit in its footer (448627c). The circuit of
-those runs differs from the table's only by the wire estimates on the bias lines and vref
-(20 to 30 fF each), added since; the curves were not drawn again.
+The curves are drawn by `make datasheet` from `python3 -m rigtap.job` runs with nominal
+devices and the core extracted; each names its run and commit in its footer (378e29f). Their
+circuit is the table's. The settling curves use the settle bench's largest time step of
+0.5 ns, which the table's runs did not yet use (0.2 ns); the settling times moved by less
+than 0.1 ns with it.
 
 ![full-scale steps at every corner](steps.png)
 

@@ -526,3 +526,101 @@ values in both orders and with a missing or garbled input. headroom at ss_cold g
 same margins as before (58.5 mV for the tail, nominal). The block benches under bench/blocks
 still pick their worst cases in the control language. They are design aids run by make,
 outside the sign-off, and have no tests.
+
+## The main job and CI's CPU (R32)
+
+### make run exited 1 on a fresh clone
+`make run` was `signoff sim signoff/rigtap.toml function --corner tt`. signoff sim judges
+every row of the benches it runs, and the function bench carries the locked 6-bit rows
+function6_tt and function6, whose figure err6_lsb no bench prints yet. So the main job
+printed err_lsb = 0.062 and exited 1. `make datasheet` failed the same way on the linearity
+and settle runs, whose 6-bit rows are not measured either. Both now run their benches
+through `python3 -m rigtap.job`, which writes each run's deck from the corner's models, the
+cells of signoff/rigtap.toml (the schematic blocks and the extracted core) and the bench's
+own deck, runs ngspice and the bench's post script or command, and prints the figures. It
+judges nothing. It exits 1 when ngspice, a post script or a command fails, or when a run
+prints no figure. bench/dut.spice and bench/loops.spice no longer include the core's
+schematic, since the core comes with the cells in both kinds of run. `make run` on a fresh
+clone with an empty HOME (commit ddc0e9b) printed err_lsb = 0.0620697 at code 3, the figure
+that `signoff sim` gives at tt, and exited 0. `make datasheet` on a fresh clone with an
+empty HOME (commit 378e29f) exited 0 after about 10 minutes on three cores.
+
+### CI's CPU
+Every whole-circuit DC point is a cold start under the kit's HSPICE mode, so a sweep costs
+its point count, and a clean-clone CI at 9fe668d took about 21,000 core-seconds. Three
+changes cut it without dropping a row, a sample or a corner:
+
+- The span bench read all 16 trim codes at codes 0 and 31 at the corner (32 points), where
+  its rows read only the tester's three picks and trim 8. It now reads those codes alone,
+  one single-code sweep each, so a run costs 32 tester points and at most 8 at the corner
+  instead of 64. The figure that needs every code at the corner, the error of a code
+  picked at the corner itself (retrim_*_pct), is printed by `python3 -m rigtap.span
+  --every-trim`, which `make datasheet` runs as span_sweep at every corner with nominal
+  devices. The last sign-off runs of the full sweep, with ten mismatch samples (`signoff sim
+  signoff/rigtap.toml span` at commit 1a7d975), gave these retrimmed errors:
+
+  | target | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+  |---|---|---|---|---|---|
+  | 360 mV | -0.944..1.12 % | -1.22..1.03 % | -0.969..1.10 % | -0.909..1.16 % | -0.706..1.21 % |
+  | 400 mV | -0.834..1.09 % | -0.922..0.756 % | -1.00..0.781 % | -0.878..0.819 % | -0.884..0.748 % |
+  | 440 mV | -1.07..0.726 % | -1.06..0.899 % | -1.02..0.917 % | -0.977..0.875 % | -1.08..0.755 % |
+
+  The new bench gave the same printed figures as the old one, digit for digit, at all ten
+  samples at tt (`signoff sim signoff/rigtap.toml span --corner tt` at commit 8bda2de
+  against the run at 1a7d975): each point is solved from a cold start, so it does not
+  depend on the others in its sweep.
+- core_step and settle took a step far finer than their bands need. core_step's largest
+  step went from 50 to 200 ps. At ss_cold, where core_settle has 0.95 ns to spare, the
+  figure was 19.0492 ns at 50 ps, 19.0798 ns at 100 ps and 19.0512 ns at 200 ps, well within
+  a tenth of the margin, and the run took 48 s instead of 189 s alone on the machine.
+  settle's largest step went from 0.2 ns (its output step) to 0.5 ns. At ff_hot, trim 15,
+  where settle_fall_hump has its least margin (2.237 mV against 2.5), the hump moved by
+  4 uV at 0.5 ns and by 26 uV at 1 ns. The 1 ns step sat on a tenth of the margin and was
+  not taken. The run took 26 s instead of 47 s beside five other runs.
+- .ci/run started both configurations with signoff's default of one run per core each, so
+  the core's DRC, LVS, extraction and five core_step runs came on top of eight whole-circuit
+  runs. The core's configuration now takes one core and the whole circuit's the rest.
+
+The CPU of each bench, summed over signoff's run folders (the seconds between a run's
+command file and its log, one run on one core), before and after:
+
+| bench | runs | CI at 9fe668d (core-s) | CI at f43353a (core-s) |
+|---|---|---|---|
+| span | 50 | 6700 | 2768 |
+| linearity | 100 | 6100 | 3907 |
+| core_step | 5 | 2100 | 368 |
+| settle | 10 | 1600 | 264 |
+| model | 5 | 1000 | 646 |
+| trim_step | 3 | 550 | 378 |
+| function | 5 | 350 | 277 |
+| refbuf_loop | 5 | 310 | 173 |
+| headroom | 10 | 190 | 112 |
+| startup | 5 | 170 | 119 |
+| outbuf_loop | 5 | 150 | 115 |
+| noise | 5 | 40 | 24 |
+| power | 1 | 20 | 20 |
+| planted faults | 22 | about 240 s of wall time | 1069 |
+| all | | about 21,000 | 10,240 |
+
+Both are `bash .ci/run` on a clean clone with an empty HOME on 8 cores. The one at f43353a
+took 1557 s from start to end, against 2731 s. linearity, whose deck did not change, fell by
+a third because a run no longer shares its core: 39 s a run against 61 s. Every figure of
+the changed benches stayed within a tenth of its margin of the runs at 1a7d975 (`signoff
+sim signoff/rigtap.toml span settle` and `signoff sim signoff/rigtap_core.toml core_step`
+at every corner). The span figures are the same to the last printed digit. The largest
+moves were settle_rise_hump at ff_hot, trim 0, by 0.054 mV (4 % of its margin), core_settle
+at ff_cold by 0.075 ns (1 %), and settle_rise at tt, trim 0, by 0.034 ns. The model rows,
+whose transistor steps come from the settle deck, moved by 0.037 % at most (0.7 % of their
+margin). Every other row gave the same value at every corner, trim and sample as at 1a7d975
+(the remaining benches, `signoff sim signoff/rigtap.toml linearity trim_step model noise
+outbuf_loop refbuf_loop startup power function headroom`). Both values files are in
+doc/runs/.
+
+### DC levels depend on the solver's path
+While looking for a cheaper DC point we tried the other stepping methods on the linearity
+deck at tt, trim 15. The default dynamic gmin stepping gives 0.665943 V at code 0. Fixed
+gmin stepping (gminsteps 5 or 10) gave 0.667850 V, 1.9 mV higher, at reltol 1e-3 and 1e-5
+alike, at ten to fifteen times the cost, and source stepping alone gave levels up to 1 V
+off. A transient from a 1 us supply ramp at code 0 settles to 0.6659425 V within 0.01 mV
+after about 45 us, the dynamic gmin stepping's level. The benches keep the default, and a
+change of stepping options needs the same check against a transient.

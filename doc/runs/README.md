@@ -1,0 +1,15 @@
+# Values before and after the CPU cut
+
+Each file is the `spec/values.csv` that signoff writes, one row a figure of a run: the row,
+the corner with its trim code or mismatch sample, the value, its unit and signoff's label of
+the netlist. signoff labels the whole circuit's rows "schematic" because four of its five
+blocks are schematics; the core in every run here is its extracted layout.
+
+- values-1a7d975.csv: commit 1a7d975, before the cut, joined from `signoff sim
+  signoff/rigtap.toml span settle`, `signoff sim signoff/rigtap.toml linearity trim_step
+  model noise outbuf_loop refbuf_loop startup power function headroom` and `signoff sim
+  signoff/rigtap_core.toml core_step`, each at its rows' corners, trims and samples.
+- values-AFTER.csv: `bash .ci/run` on a clean clone at commit AFTER, joined from its
+  `signoff run signoff/rigtap.toml` and `signoff run signoff/rigtap_core.toml`.
+
+The design notes ("CI's CPU") give the largest move of each row between the two.
