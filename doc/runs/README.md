@@ -9,7 +9,7 @@ blocks are schematics; the core in every run here is its extracted layout.
   signoff/rigtap.toml span settle`, `signoff sim signoff/rigtap.toml linearity trim_step
   model noise outbuf_loop refbuf_loop startup power function headroom` and `signoff sim
   signoff/rigtap_core.toml core_step`, each at its rows' corners, trims and samples.
-- values-AFTER.csv: `bash .ci/run` on a clean clone at commit AFTER, joined from its
+- values-f43353a.csv: `bash .ci/run` on a clean clone at commit f43353a, joined from its
   `signoff run signoff/rigtap.toml` and `signoff run signoff/rigtap_core.toml`.
 
 The design notes ("CI's CPU") give the largest move of each row between the two.
