@@ -541,7 +541,7 @@ own deck, runs ngspice and the bench's post script or command, and prints the fi
 judges nothing. It exits 1 when ngspice, a post script or a command fails, or when a run
 prints no figure. bench/dut.spice and bench/loops.spice no longer include the core's
 schematic, since the core comes with the cells in both kinds of run. `make run` on a fresh
-clone with an empty HOME (commit ddc0e9b) printed err_lsb = 0.0620697 at code 3, the figure
+clone with an empty HOME (commit 378e29f) printed err_lsb = 0.0620697 at code 3, the figure
 that `signoff sim` gives at tt, and exited 0. `make datasheet` on a fresh clone with an
 empty HOME (commit 378e29f) exited 0 after about 10 minutes on three cores.
 

@@ -2,8 +2,8 @@
 
 Each file is the `spec/values.csv` that signoff writes, one row a figure of a run: the row,
 the corner with its trim code or mismatch sample, the value, its unit and signoff's label of
-the netlist. signoff labels the whole circuit's rows "schematic" because four of its five
-blocks are schematics; the core in every run here is its extracted layout.
+the netlist. signoff labels the whole circuit's rows "schematic"; in every run here the core
+is its extracted layout and the other blocks are schematics.
 
 - values-1a7d975.csv: commit 1a7d975, before the cut, joined from `signoff sim
   signoff/rigtap.toml span settle`, `signoff sim signoff/rigtap.toml linearity trim_step
