@@ -530,3 +530,26 @@ def test_wiring_refuses_a_bad_netlist(text):
 def test_wiring_refuses_a_net_not_there():
     with pytest.raises(wiring.NetlistError):
         wiring.net_capacitance(wiring.capacitors(EXTRACTED), "ctr")
+
+
+def test_span_sweeps_one_for_evenly_spaced_codes_else_one_a_code():
+    from rigtap import span
+    assert span.sweeps(range(16)) == [(0, 15, 1)]
+    assert span.sweeps([15, 0]) == [(0, 15, 15)]
+    assert span.sweeps([12, 3, 8]) == [(3, 3, 1), (8, 8, 1), (12, 12, 1)]
+    for bad in ([], [3, 3], [8, 16], [-1, 8]):
+        with pytest.raises(ValueError):
+            span.sweeps(bad)
+
+
+def test_span_corner_reads_the_picks_and_the_untrimmed_code_alone():
+    from rigtap import span
+    tester = {code: (0.7, 0.7 + 0.330 + code * 0.140 / 15) for code in range(16)}
+    trims = span.corner_trims(tester)
+    assert trims == [3, 7, 8, 12]       # 358.0, 395.3 and 442.0 mV are the nearest, and trim 8
+    corner = {code: tester[code] for code in trims}
+    figures, missed = span.figures(tester, corner)
+    assert figures["code_400"] == 7 and figures["err_400_pct"] == pytest.approx(100 * (0.330 + 7 * 0.140 / 15 - 0.4) / 0.4)
+    assert not any(name.startswith("retrim_") for name in figures) and missed == []
+    with pytest.raises(KeyError):
+        span.figures(tester, {code: tester[code] for code in (3, 7, 12)})   # trim 8 not read
