@@ -377,9 +377,10 @@ later step of the project that will answer it.
        which need every trim at the corner, move to ``make datasheet`` (span_sweep).
      - the CPU per bench, summed from the run folders of CI's sign-off runs; the values of
        every row before and after
-     - Met. ``bash .ci/run`` on a clean clone at commit f43353a took 1557 s and about 10,200
-       core-seconds, 1069 of them in the planted faults (2731 s and about 21,000 at
-       9fe668d): span 2768, linearity 3907, core_step 368, settle 264. No row, sample or
+     - Met. ``bash .ci/run`` on a clean clone at commit 509046e took 1761 s and about 11,600
+       core-seconds, 1164 of them in the planted faults (2731 s and about 21,000 at
+       9fe668d): span 3091, linearity 4546, core_step 378, settle 268. At f43353a, with the
+       same values, it took 1557 s and about 10,200 core-seconds. No row, sample or
        corner was dropped. The span figures are the same digit for digit, and every other
        figure stays within a tenth of its margin (design notes, "CI's CPU"). The 6-bit
        mode's longer runs are still to come on top.

@@ -117,8 +117,8 @@ Not printed by these runs: settle6_rise, settle6_fall, dnl6_max, dnl6_min, inl6_
 
 Since those runs, the span bench reads at the corner only the trim codes its rows read, and
 settle and core_step take a coarser largest time step. `bash .ci/run` on a clean clone at
-commit f43353a gives the span figures digit for digit and every other figure of these rows
-within a tenth of its margin of the table (design notes, "CI's CPU"); the core_settle figures
+commit f43353a, and again at 509046e with the same values, gives the span figures digit for
+digit and every other figure of these rows within a tenth of its margin of the table (design notes, "CI's CPU"); the core_settle figures
 below are 14.2, 19.1, 16.3, 11.8 and 10.3 ns there.
 
 Every row of the 5-bit specification is met at every corner on both runs, the model rows
@@ -190,9 +190,10 @@ sign-off; `make datasheet` reruns the benches behind the datasheet's curves thro
 three cores; CI does not run it). CI runs `bash .ci/run`: it installs what is missing, builds
 the layout and its extraction, runs `make test`, runs `signoff run` on both configurations
 side by side (the core's on one core, the whole circuit's on the others) and prints
-`signoff/pending`. On a clean clone at commit f43353a it took 1557 s on 8 cores, within the
-30 minutes that CI aims at (2731 s at 9fe668d), and about 10,200 core-seconds; the design
-notes give the CPU of each bench ("CI's CPU").
+`signoff/pending`. On a clean clone at commit 509046e it took 1761 s on 8 cores, within the
+30 minutes that CI aims at (2731 s at 9fe668d), and about 11,600 core-seconds; at f43353a,
+with the same figures, 1557 s and about 10,200. The design notes give the CPU of each bench
+("CI's CPU").
 
 ## Tools
 

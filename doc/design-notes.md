@@ -584,27 +584,30 @@ changes cut it without dropping a row, a sample or a corner:
 The CPU of each bench, summed over signoff's run folders (the seconds between a run's
 command file and its log, one run on one core), before and after:
 
-| bench | runs | CI at 9fe668d (core-s) | CI at f43353a (core-s) |
-|---|---|---|---|
-| span | 50 | 6700 | 2768 |
-| linearity | 100 | 6100 | 3907 |
-| core_step | 5 | 2100 | 368 |
-| settle | 10 | 1600 | 264 |
-| model | 5 | 1000 | 646 |
-| trim_step | 3 | 550 | 378 |
-| function | 5 | 350 | 277 |
-| refbuf_loop | 5 | 310 | 173 |
-| headroom | 10 | 190 | 112 |
-| startup | 5 | 170 | 119 |
-| outbuf_loop | 5 | 150 | 115 |
-| noise | 5 | 40 | 24 |
-| power | 1 | 20 | 20 |
-| planted faults | 22 | about 240 s of wall time | 1069 |
-| all | | about 21,000 | 10,240 |
+| bench | runs | CI at 9fe668d (core-s) | CI at f43353a (core-s) | CI at 509046e (core-s) |
+|---|---|---|---|---|
+| span | 50 | 6700 | 2768 | 3091 |
+| linearity | 100 | 6100 | 3907 | 4546 |
+| core_step | 5 | 2100 | 368 | 378 |
+| settle | 10 | 1600 | 264 | 268 |
+| model | 5 | 1000 | 646 | 687 |
+| trim_step | 3 | 550 | 378 | 445 |
+| function | 5 | 350 | 277 | 331 |
+| refbuf_loop | 5 | 310 | 173 | 215 |
+| headroom | 10 | 190 | 112 | 131 |
+| startup | 5 | 170 | 119 | 149 |
+| outbuf_loop | 5 | 150 | 115 | 118 |
+| noise | 5 | 40 | 24 | 28 |
+| power | 1 | 20 | 20 | 25 |
+| planted faults | 22 | about 240 s of wall time | 1069 | 1164 |
+| all |  | about 21,000 | 10,240 | 11,576 |
 
-Both are `bash .ci/run` on a clean clone with an empty HOME on 8 cores. The one at f43353a
-took 1557 s from start to end, against 2731 s. linearity, whose deck did not change, fell by
-a third because a run no longer shares its core: 39 s a run against 61 s. Every figure of
+Each is `bash .ci/run` on a clean clone with an empty HOME on 8 cores. The one at f43353a
+took 1557 s from start to end, and the one at 509046e, which adds only tests and documents,
+1761 s with the same values to the last digit, against 2731 s at 9fe668d. A run's time
+varies by some 15 % from one CI to the next on this machine. linearity, whose deck did not
+change, fell by a quarter to a third because a run no longer shares its core: 39 to 45 s a
+run against 61 s. Every figure of
 the changed benches stayed within a tenth of its margin of the runs at 1a7d975 (`signoff
 sim signoff/rigtap.toml span settle` and `signoff sim signoff/rigtap_core.toml core_step`
 at every corner). The span figures are the same to the last printed digit. The largest
@@ -619,8 +622,8 @@ doc/runs/.
 ### DC levels depend on the solver's path
 While looking for a cheaper DC point we tried the other stepping methods on the linearity
 deck at tt, trim 15. The default dynamic gmin stepping gives 0.665943 V at code 0. Fixed
-gmin stepping (gminsteps 5 or 10) gave 0.667850 V, 1.9 mV higher, at reltol 1e-3 and 1e-5
-alike, at ten to fifteen times the cost, and source stepping alone gave levels up to 1 V
-off. A transient from a 1 us supply ramp at code 0 settles to 0.6659425 V within 0.01 mV
+gmin stepping (gminsteps 5 or 10) gave 0.66784 to 0.66785 V, 1.9 mV higher, at reltol 1e-3
+and 1e-5 alike, at four to five times the cost, and source stepping alone gave levels up to
+1 V off. A transient from a 1 us supply ramp at code 0 settles to 0.6659425 V within 0.01 mV
 after about 45 us, the dynamic gmin stepping's level. The benches keep the default, and a
 change of stepping options needs the same check against a transient.

@@ -10,6 +10,7 @@ is its extracted layout and the other blocks are schematics.
   model noise outbuf_loop refbuf_loop startup power function headroom` and `signoff sim
   signoff/rigtap_core.toml core_step`, each at its rows' corners, trims and samples.
 - values-f43353a.csv: `bash .ci/run` on a clean clone at commit f43353a, joined from its
-  `signoff run signoff/rigtap.toml` and `signoff run signoff/rigtap_core.toml`.
+  `signoff run signoff/rigtap.toml` and `signoff run signoff/rigtap_core.toml`. The same
+  at commit 509046e gave the same file, byte for byte.
 
 The design notes ("CI's CPU") give the largest move of each row between the two.
