@@ -150,8 +150,9 @@ slowest); the 20 us wait is the specification's start-up limit.
 The curves are drawn by `make datasheet` from `python3 -m rigtap.job` runs with nominal
 devices and the core extracted; each names its run and commit in its footer (378e29f). Their
 circuit is the table's. The settling curves use the settle bench's largest time step of
-0.5 ns, which the table's runs did not yet use (0.2 ns); the settling times moved by less
-than 0.1 ns with it.
+0.5 ns, which the table's runs did not yet use (0.2 ns). With it the settling times of the
+sign-off moved by 0.034 ns at most (`bash .ci/run` at commit 509046e against `signoff sim
+signoff/rigtap.toml settle` at 1a7d975, extracted core; design notes, "CI's CPU").
 
 ![full-scale steps at every corner](steps.png)
 

@@ -545,6 +545,12 @@ clone with an empty HOME (commit 378e29f) printed err_lsb = 0.0620697 at code 3,
 that `signoff sim` gives at tt, and exited 0. `make datasheet` on a fresh clone with an
 empty HOME (commit 378e29f) exited 0 after about 10 minutes on three cores.
 
+### make datasheet ran its levels at trim 0 alone
+The first `make datasheet` through rigtap.job passed `--trim 0,15` inside make's `$(call)`,
+whose arguments are split at commas, so the linearity runs went to trim 0 only and the
+levels curve would have found no trim-15 run. The trim codes now sit in a variable
+(DATASHEET_TRIMS), which call expands after splitting, and the rerun at 378e29f ran both.
+
 ### CI's CPU
 Every whole-circuit DC point is a cold start under the kit's HSPICE mode, so a sweep costs
 its point count, and a clean-clone CI at 9fe668d took about 21,000 core-seconds. Three
