@@ -5,7 +5,7 @@
 .include netlist/rigtap.spice
 
 * supply, reference and pins
-Vdd vdd 0 {vdd}
+Vdd vdd 0 {vdd} AC 0
 Vref vref_src 0 0.9
 Rref vref_src vref 1k
 Vtrimsel trim_sel 0 {trim}

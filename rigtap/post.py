@@ -259,6 +259,36 @@ def loop_cases(groups):
     return cases
 
 
+PSRR_FREQUENCIES = {"10khz": 1e4, "100khz": 1e5, "1mhz": 1e6, "10mhz": 1e7}
+
+
+def rejection_db(frequency, gain, at):
+    """Supply rejection -20 log10 |v(out)/v(vdd)| at one frequency, interpolated in log f."""
+    frequency = np.asarray(frequency, dtype=float)
+    if not frequency[0] <= at <= frequency[-1]:
+        raise ValueError(f"{at:g} Hz is outside the run's {frequency[0]:g}..{frequency[-1]:g} Hz")
+    decibels = -20 * np.log10(np.abs(np.asarray(gain, dtype=complex)))
+    return float(np.interp(np.log10(at), np.log10(frequency), decibels))
+
+
+def psrr_figures(folder, cases):
+    """psrr_<f>_db, the worst case's rejection at each frequency, and every case's."""
+    levels = case_levels(folder / "cases.txt")
+    result = {}
+    for case in cases:
+        if case not in levels:
+            raise ValueError(f"{case}: no operating point in cases.txt")
+        check_case(case, levels[case])
+        run = read_wrdata(folder / f"psrr_{case}.dat", ["vo"], complex_names=("vo",), min_rows=20)
+        for label, at in PSRR_FREQUENCIES.items():
+            result[f"psrr_{case}_{label}_db"] = rejection_db(run["frequency"], run["vo"], at)
+    for label in PSRR_FREQUENCIES:
+        worst = min(cases, key=lambda case: result[f"psrr_{case}_{label}_db"])
+        print(f"worst case at {label}: {worst}")
+        result[f"psrr_{label}_db"] = result[f"psrr_{worst}_{label}_db"]
+    return result
+
+
 def noise_contributors(values):
     """{device: output noise density} for every noise source of a one-point .noise run."""
     devices = {}
@@ -272,26 +302,49 @@ def noise_contributors(values):
     return devices
 
 
-def noise_figures(folder):
-    """vn_1mhz_nv, with the three largest contributors written to the log."""
-    values = read_ascii_raw(folder / "noise.raw")
+NOISE_END_CASES = {"code0": ("t0_code0", "t15_code0"), "code31": ("t0_code31", "t15_code31")}
+
+
+def noise_point(path):
+    """(total output noise at the run's one frequency, {device: contribution}) of a .noise rawfile."""
+    values = read_ascii_raw(path)
     total = values["onoise_spectrum"]
     devices = noise_contributors(values)
     summed = math.sqrt(sum(v * v for v in devices.values()))
     if not 0.95 < summed / total < 1.05:
-        raise ValueError(f"contributors add up to {summed:.3g}, the total is {total:.3g}")
+        raise ValueError(f"{path}: contributors add up to {summed:.3g}, the total is {total:.3g}")
     # a poly resistor model that lost its noise shows up as silent bodies; shorted dummies are silent too
     bodies = [value for name, value in values.items() if name.endswith("rbody_thermal")]
     if not bodies or sum(value > 0 for value in bodies) < 0.9 * len(bodies):
-        raise ValueError("poly resistor bodies show no thermal noise")
+        raise ValueError(f"{path}: poly resistor bodies show no thermal noise")
+    return total, devices
+
+
+def print_contributors(label, total, devices):
     for name, value in sorted(devices.items(), key=lambda item: -item[1])[:3]:
-        print(f"contributor {name}: {value * 1e9:.2f} nV/rtHz ({100 * (value / total) ** 2:.0f} % of the power)")
-    return {"vn_1mhz_nv": total * 1e9}
+        print(f"{label}contributor {name}: {value * 1e9:.2f} nV/rtHz ({100 * (value / total) ** 2:.0f} % of the power)")
+
+
+def noise_figures(folder):
+    """vn_1mhz_nv (code 16), and the worst over trims 0 and 15 at codes 0 and 31, with the
+    three largest contributors of each written to the log."""
+    total, devices = noise_point(folder / "noise.raw")
+    print_contributors("", total, devices)
+    result = {"vn_1mhz_nv": total * 1e9}
+    for code, cases in NOISE_END_CASES.items():
+        for case in cases:
+            total, devices = noise_point(folder / f"noise_{case}.raw")
+            print_contributors(f"{case}: ", total, devices)
+            result[f"vn_1mhz_{case}_nv"] = total * 1e9
+        worst = max(cases, key=lambda case: result[f"vn_1mhz_{case}_nv"])
+        print(f"worst case of {code}: {worst}")
+        result[f"vn_1mhz_{code}_nv"] = result[f"vn_1mhz_{worst}_nv"]
+    return result
 
 
 def main(argv):
     if len(argv) < 2:
-        raise SystemExit("usage: python3 -m rigtap.post settle|core_step|startup|headroom|linearity|function|noise|loop ...")
+        raise SystemExit("usage: python3 -m rigtap.post settle|core_step|startup|headroom|linearity|function|noise|loop|psrr ...")
     folder = run_dir()
     kind = argv[1]
     if kind == "settle":
@@ -310,6 +363,10 @@ def main(argv):
         figures = function_figures(folder)
     elif kind == "noise":
         figures = noise_figures(folder)
+    elif kind == "psrr":
+        if len(argv) < 3:
+            raise SystemExit("usage: python3 -m rigtap.post psrr PART[,PART...]...")
+        figures = psrr_figures(folder, loop_cases(argv[2:]))
     elif kind == "loop":
         words = [word for word in argv[2:] if word != "--worst"]
         if len(words) < 2:
