@@ -96,6 +96,8 @@ datasheet: pydeps layout-picture extract
 	$(call datasheet_run,span,span_sweep --corner $(DATASHEET_CORNERS))
 	$(call datasheet_run,noise,noise --corner tt)
 	$(call datasheet_run,loops,outbuf_loop refbuf_loop --corner tt)
+	$(call datasheet_run,psrr,psrr --corner $(DATASHEET_CORNERS))
+	$(call datasheet_run,noise_codes,noise_codes --corner tt,ss_hot --trim $(DATASHEET_TRIMS))
 	$(PYTHON) -m rigtap.plots $(DATASHEET) doc
 
 clean:

@@ -3,8 +3,8 @@
     python3 -m rigtap.job function --corner tt --out build/run
     python3 -m rigtap.job settle --corner tt,ss_cold --trim 15 -j 2 --out build/datasheet/settle
 
-Each bench of signoff/rigtap.toml, or span_sweep (the span bench reading all 16 trim codes
-at the corner too), runs once for each corner and trim code, with nominal devices (no
+Each bench of signoff/rigtap.toml, span_sweep (the span bench reading all 16 trim codes at
+the corner too) or noise_codes (the output noise at 1 MHz at every code), runs once for each corner and trim code, with nominal devices (no
 mismatch), the blocks as their schematics and the core as its extracted layout (make
 extract) or, with --schematic, as its schematic. A deck bench is run by ngspice and then by
 its post script; a command bench is run as signoff runs it. The figures are printed and
@@ -31,7 +31,8 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "rigtap.toml"
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?)\s*$")
 # benches for records outside the sign-off
-RECORDS = [{"name": "span_sweep", "command": "python3 -m rigtap.span --every-trim"}]
+RECORDS = [{"name": "span_sweep", "command": "python3 -m rigtap.span --every-trim"},
+           {"name": "noise_codes", "deck": "bench/noise_codes.sp", "post": "python3 -m rigtap.post noise_codes"}]
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|simulation\(s\) aborted|Timestep too small|no such command")
 
 

@@ -4,7 +4,7 @@
     python3 -m rigtap.plots BUILD DOC        draws the curves from BUILD into DOC
 
 BUILD holds commit.txt and one `python3 -m rigtap.job --out` folder for each group of runs
-(levels, settle, span, noise, loops), each with the command line that made it in
+(levels, settle, span, noise, loops, psrr, noise_codes), each with the command line that made it in
 command.txt and the netlists it simulated in cells.spice. Every curve carries a footer
 naming that command, the bench, whether the core was its extracted layout or its
 schematic, and the commit. A missing or garbled file raises. matplotlib is
@@ -28,6 +28,7 @@ NOISE_LIMIT_NV = 50
 NOISE_CHECK = 1e-3
 SIZE = (8, 5)
 DPI = 100
+PSRR_ROWS = {1e5: 40, 1e6: 30}
 LOOP_NAMES = {"buf": "output buffer", "top": "span amplifier (rt)", "ctr": "centre servo (rb)"}
 
 
@@ -342,6 +343,72 @@ def draw_noise(run, path, corner="tt"):
     finish(fig, run, path)
 
 
+def read_psrr(folder):
+    """(frequency, the worst rejection of the six cases at each frequency in dB), each case's
+    operating point checked as the sign-off checks it."""
+    cases = post.loop_cases(["t0,t15", "code0,code16,code31"])
+    read_loop_cases(folder, cases)
+    worst = None
+    for case in cases:
+        table = read_wrdata(folder / f"psrr_{case}.dat", ["vo"], complex_names=("vo",), min_rows=20)
+        rejection = -20 * np.log10(np.abs(table["vo"]))
+        if worst is None:
+            frequency, worst = table["frequency"], rejection
+        elif not np.array_equal(frequency, table["frequency"]):
+            raise SpiceOutputError(f"{folder}: psrr_{case}.dat has other frequencies")
+        else:
+            worst = np.minimum(worst, rejection)
+    return frequency, worst
+
+
+def draw_psrr(run, path):
+    plt = pyplot()
+    fig, ax = plt.subplots(figsize=SIZE)
+    for corner in run.corners:
+        frequency, rejection = read_psrr(run.bench_dir("psrr", corner))
+        ax.semilogx(frequency, rejection, color=COLOURS[corner], linewidth=1.2, label=corner)
+    for at, limit in PSRR_ROWS.items():
+        ax.plot([at / 1.6, at * 1.6], [limit, limit], color="tab:red", linewidth=2)
+        ax.annotate(f"row: {limit} dB or more", (at, limit), textcoords="offset points", xytext=(0, 6),
+                    ha="center", fontsize=7, color="tab:red")
+    ax.set(title="Supply rejection from vdd to out, worst of codes 0, 16, 31 and trims 0, 15",
+           xlabel="frequency (Hz)", ylabel="rejection (dB)")
+    ax.grid(True, which="both", alpha=0.3)
+    ax.legend(loc="upper right")
+    finish(fig, run, path)
+
+
+def read_noise_codes(folder):
+    """The output noise at 1 MHz at each code (V/rtHz), every case's level checked."""
+    levels = post.case_levels(folder / "cases.txt")
+    density = []
+    for code in range(transfer.CODES):
+        case = f"code{code}"
+        if case not in levels:
+            raise SpiceOutputError(f"{folder / 'cases.txt'}: no operating point for {case}")
+        post.check_case(case, levels[case])
+        density.append(post.noise_point(folder / f"noise_{case}.raw")[0])
+    return np.array(density)
+
+
+def draw_noise_codes(run, path):
+    plt = pyplot()
+    fig, ax = plt.subplots(figsize=SIZE)
+    codes = np.arange(transfer.CODES)
+    for corner in run.corners:
+        for trim_code, style in ((0, "--"), (15, "-")):
+            density = read_noise_codes(trim_folder(run, "noise_codes", corner, trim_code))
+            ax.plot(codes, density * 1e9, style, marker=".", color=COLOURS[corner], linewidth=1,
+                    label=f"{corner}, trim {trim_code}")
+    ax.axhline(NOISE_LIMIT_NV, color="tab:red", linewidth=1.5, label=f"the specification's limit: {NOISE_LIMIT_NV} nV/rtHz")
+    ax.set(title="Output noise density at 1 MHz at every code", xlabel="code",
+           ylabel="output noise density at 1 MHz (nV/rtHz)")
+    ax.set_xticks(range(0, transfer.CODES, 4))
+    ax.set_ylim(0, NOISE_LIMIT_NV * 1.2)
+    ax.legend(loc="lower right", ncol=2)
+    finish(fig, run, path)
+
+
 def draw_loops(run, path, corner="tt"):
     plt = pyplot()
     fig, (ax_mag, ax_phase) = plt.subplots(2, 1, figsize=SIZE, sharex=True)
@@ -386,6 +453,8 @@ def draw_all(build, doc):
     draw_span(Run(build / "span"), doc / "span.png")
     draw_noise(Run(build / "noise"), doc / "noise.png")
     draw_loops(Run(build / "loops"), doc / "loops.png")
+    draw_psrr(Run(build / "psrr"), doc / "psrr.png")
+    draw_noise_codes(Run(build / "noise_codes"), doc / "noise_codes.png")
 
 
 def main(argv):

@@ -342,9 +342,26 @@ def noise_figures(folder):
     return result
 
 
+def noise_codes_figures(folder):
+    """vn_1mhz_codeK_nv at every code of one trim (bench/noise_codes.sp), each case's level checked."""
+    levels = case_levels(folder / "cases.txt")
+    result = {}
+    for code in range(transfer.CODES):
+        case = f"code{code}"
+        if case not in levels:
+            raise ValueError(f"{case}: no operating point in cases.txt")
+        check_case(case, levels[case])
+        total, _ = noise_point(folder / f"noise_{case}.raw")
+        result[f"vn_1mhz_{case}_nv"] = total * 1e9
+    worst = max(result, key=result.get)
+    result["vn_1mhz_worst_nv"] = result[worst]
+    result["vn_1mhz_worst_code"] = float(worst.split("_")[2][4:])
+    return result
+
+
 def main(argv):
     if len(argv) < 2:
-        raise SystemExit("usage: python3 -m rigtap.post settle|core_step|startup|headroom|linearity|function|noise|loop|psrr ...")
+        raise SystemExit("usage: python3 -m rigtap.post settle|core_step|startup|headroom|linearity|function|noise|noise_codes|loop|psrr ...")
     folder = run_dir()
     kind = argv[1]
     if kind == "settle":
@@ -363,6 +380,8 @@ def main(argv):
         figures = function_figures(folder)
     elif kind == "noise":
         figures = noise_figures(folder)
+    elif kind == "noise_codes":
+        figures = noise_codes_figures(folder)
     elif kind == "psrr":
         if len(argv) < 3:
             raise SystemExit("usage: python3 -m rigtap.post psrr PART[,PART...]...")

@@ -246,8 +246,22 @@ Values:
 """
 
 
+def scaled_raw(scale):
+    """RAW with every noise density times scale."""
+    head, values = RAW.split("Values:\n")
+    lines = values.splitlines()
+    scaled = [lines[0]] + [f"\t{float(line) * scale:.6e}" for line in lines[1:]]
+    return head + "Values:\n" + "\n".join(scaled) + "\n"
+
+
+def write_end_codes(folder):
+    for name in ("t0_code0", "t15_code0", "t0_code31", "t15_code31"):
+        (folder / f"noise_{name}.raw").write_text(RAW)
+
+
 def test_noise_post_totals_and_contributors(tmp_path, capsys):
     (tmp_path / "noise.raw").write_text(RAW)
+    write_end_codes(tmp_path)
     figures = post.noise_figures(tmp_path)
     assert figures["vn_1mhz_nv"] == pytest.approx(5.0)
     printed = capsys.readouterr().out.splitlines()
@@ -553,3 +567,77 @@ def test_span_corner_reads_the_picks_and_the_untrimmed_code_alone():
     assert not any(name.startswith("retrim_") for name in figures) and missed == []
     with pytest.raises(KeyError):
         span.figures(tester, {code: tester[code] for code in (3, 7, 12)})   # trim 8 not read
+
+
+# supply rejection: the worst case at each frequency
+
+def write_psrr(folder, case, rejection_db):
+    """A psrr run whose gain from the supply falls 20 dB a decade from -rejection_db at 10 kHz."""
+    frequency = np.logspace(3, 8, 51)
+    gain = 10 ** (-rejection_db / 20) * (frequency / 1e4) * np.exp(0.3j)
+    rows = [" frequency vo vo"] + [f" {f:.9e} {g.real:.12e} {g.imag:.12e}" for f, g in zip(frequency, gain)]
+    (folder / f"psrr_{case}.dat").write_text("\n".join(rows) + "\n")
+
+
+@pytest.mark.parametrize("rejections", [(60, 50), (50, 60)])
+def test_worst_psrr_case_in_both_orders(tmp_path, monkeypatch, capsys, rejections):
+    write_psrr(tmp_path, "t0_code0", rejections[0])
+    write_psrr(tmp_path, "t15_code31", rejections[1])
+    write_cases(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    post.main(["post", "psrr", "t0_code0,t15_code31"])
+    figures = read_figures(capsys.readouterr().out)
+    assert figures["psrr_10khz_db"] == pytest.approx(50, abs=1e-6)
+    assert figures["psrr_100khz_db"] == pytest.approx(30, abs=1e-6)
+    assert figures["psrr_1mhz_db"] == pytest.approx(10, abs=1e-6)
+    assert figures["psrr_10mhz_db"] == pytest.approx(-10, abs=1e-6)
+    assert figures["psrr_t0_code0_1mhz_db"] == pytest.approx(rejections[0] - 40, abs=1e-6)
+
+
+def test_psrr_with_a_missing_or_short_run_fails(tmp_path, monkeypatch):
+    write_psrr(tmp_path, "t0_code0", 60)
+    write_cases(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SpiceOutputError):
+        post.main(["post", "psrr", "t0_code0,t15_code31"])
+    write_psrr(tmp_path, "t15_code31", 60)
+    path = tmp_path / "psrr_t15_code31.dat"
+    path.write_text("\n".join(path.read_text().splitlines()[:10]) + "\n")
+    with pytest.raises(SpiceOutputError):
+        post.main(["post", "psrr", "t0_code0,t15_code31"])
+
+
+def test_psrr_outside_the_run_fails():
+    with pytest.raises(ValueError):
+        post.rejection_db([1e3, 1e4, 1e5], [1e-3, 1e-2, 1e-1], 1e6)
+
+
+def test_psrr_case_off_its_code_fails(tmp_path, monkeypatch):
+    write_psrr(tmp_path, "t0_code0", 60)
+    write_cases(tmp_path, [case_line("t0_code0", 0, 0, out_error=0.011)])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(ValueError):
+        post.main(["post", "psrr", "t0_code0"])
+
+
+# noise at the end codes: the worse trim of each
+
+@pytest.mark.parametrize("scales", [(1.0, 2.0), (2.0, 1.0)])
+def test_noise_end_codes_take_the_worse_trim(tmp_path, capsys, scales):
+    (tmp_path / "noise.raw").write_text(RAW)
+    for code in ("code0", "code31"):
+        for trim_code, scale in zip((0, 15), scales):
+            (tmp_path / f"noise_t{trim_code}_{code}.raw").write_text(scaled_raw(scale))
+    figures = post.noise_figures(tmp_path)
+    assert figures["vn_1mhz_nv"] == pytest.approx(5.0)
+    assert figures["vn_1mhz_code0_nv"] == pytest.approx(10.0)
+    assert figures["vn_1mhz_code31_nv"] == pytest.approx(10.0)
+    assert figures["vn_1mhz_t0_code0_nv"] == pytest.approx(5.0 * scales[0])
+
+
+def test_noise_without_an_end_code_run_fails(tmp_path):
+    (tmp_path / "noise.raw").write_text(RAW)
+    for name in ("t0_code0", "t15_code0", "t0_code31"):
+        (tmp_path / f"noise_{name}.raw").write_text(RAW)
+    with pytest.raises(SpiceOutputError):
+        post.noise_figures(tmp_path)

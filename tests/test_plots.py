@@ -119,3 +119,29 @@ def test_settle_run_at_another_trim_raises(tmp_path):
     plots.read_settle(tmp_path, 0)
     with pytest.raises(SpiceOutputError):
         plots.read_settle(tmp_path, 15)
+
+
+def psrr_folder(tmp_path, rejection_by_case):
+    from test_measure import case_line, write_psrr
+    lines = []
+    for case, rejection in rejection_by_case.items():
+        trim_code, code = int(case.split("_")[0][1:]), int(case.split("_")[1][4:])
+        lines.append(case_line(case, trim_code, code))
+        write_psrr(tmp_path, case, rejection)
+    (tmp_path / "cases.txt").write_text("\n" + "".join(lines))
+    return tmp_path
+
+
+ALL_CASES = ["t0_code0", "t0_code16", "t0_code31", "t15_code0", "t15_code16", "t15_code31"]
+
+
+def test_psrr_curve_is_the_worst_case(tmp_path):
+    folder = psrr_folder(tmp_path, {case: 60 - 2 * k for k, case in enumerate(ALL_CASES)})
+    frequency, rejection = plots.read_psrr(folder)
+    assert rejection[frequency == 1e4][0] == pytest.approx(50, abs=1e-6)
+
+
+def test_psrr_curve_with_a_case_missing_raises(tmp_path):
+    folder = psrr_folder(tmp_path, {case: 60 for case in ALL_CASES[:-1]})
+    with pytest.raises(SpiceOutputError):
+        plots.read_psrr(folder)
