@@ -37,11 +37,20 @@ XMP3B d2 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=1 ad=9.28 as=9.28 pd
 
 * second stage
 XMP6 out d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ the mirror's L and density at ~60 uA for no systematic offset
-XMS1 out ib vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sink unit 1 of 4, 40 uA
-XMS2 out ib vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sink unit 2 of 4, 40 uA
-XMS3 out ib vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sink unit 3 of 4, 40 uA
-XMS4 out ib vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sink unit 4 of 4, 40 uA
+XRSF ib ibs vss sky130_fd_pr__res_high_po w=0.35 l=500 $ 0.5 MOhm with XCSF: the sinks see the bias cell's noise above 80 kHz cut about 12x; with the d2 damper the output's impedance at 1 MHz is about 0.5 kOhm, and the unfiltered sinks gave 53 nV/rtHz at code 0
+XCSF ibs vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF, bottom plate on vss: 2 us with XRSF, well inside start-up
+XMS1 out ibs vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sink unit 1 of 4, 40 uA, gate on the filtered copy of ib
+XMS2 out ibs vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sink unit 2 of 4, 40 uA
+XMS3 out ibs vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sink unit 3 of 4, 40 uA
+XMS4 out ibs vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sink unit 4 of 4, 40 uA
 
 * compensation
-XCC x2 out sky130_fd_pr__cap_mim_m3_1 w=63 l=63 $ 8 pF from out to XMC1B's source, bottom plate on out: span loop 58..65 deg, centre loop ~80 deg
+* The Miller current through XCC reaches d2 only through XMC1B's source, a pole at
+* gm(XMC1B)/XCC (about 15 MHz), while the inner loop out -> XCC -> d2 -> XMP6 -> reservoir
+* crosses near gm6 XCC/(C_d2 C_res) (about 100 MHz): with the 15 pF reservoir on out that loop
+* rings at about 30 MHz after the tree's kick. XRD-XCD makes d2 resistive above ~2 MHz, so the
+* inner loop's gain flattens to gm6 XRD XCC/C_res (about 1.3) and its one pole is XMC1B's.
+XCC x2 out sky130_fd_pr__cap_mim_m3_1 w=63 l=63 $ 8 pF from out to XMC1B's source, bottom plate on out: outer crossing about 5 MHz with the d2 damper
+XRD d2 dd vss sky130_fd_pr__res_high_po w=1.41 l=16.5 $ about 4 kOhm: inner-loop gain about 1.3 (ff_hot); 2.85 wide (2 kOhm) leaves a 2 mV hump, 6 kOhm with 9 pF 2.6 mV
+XCD dd vdd sky130_fd_pr__cap_mim_m3_1 w=94.9 l=94.9 $ 18 pF, bottom plate on vdd: corner 2.2 MHz, below the outer crossing; 9 pF gives 1.8 mV humps. To vdd, so that above the corner d2 follows vdd and XMP6's VSG holds
 .ends refamp
