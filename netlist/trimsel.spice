@@ -35,8 +35,8 @@ XRB8 lb7 vss vss sky130_fd_pr__res_high_po w=1.41 l=58.25 $ bottom, 8 units
 * well junction on the selector couples into A_top's inverting input, so they hang on an RC
 * filter. The block draws no static current (static trim pins), so the resistor drops only
 * leakage; it recharges the selector gates after a trim write from the capacitor.
-XRSUP vdd vdd_f vss sky130_fd_pr__res_high_po w=0.35 l=400 $ 400 kOhm: with XCSUP a 40 kHz pole, about 28 dB less supply on the selector at 1 MHz
-XCSUP vdd_f vss sky130_fd_pr__cap_mim_m3_1 w=71 l=71 $ 10 pF (5000 um2): a full trim write takes about 0.5 pC of gate charge, a 50 mV droop
+XRSUP vdd vdd_f vss sky130_fd_pr__res_high_po w=0.35 l=800 $ 800 kOhm: with XCSUP a 40 kHz pole, about 28 dB less supply on the selector at 1 MHz; drops the block's leakage (85 nA at ff_hot) by 70 mV
+XCSUP vdd_f vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF (2500 um2): a trim write takes about 0.15 pC of gate charge, a 30 mV droop that recovers with the 4 us pole
 
 * trim bit drivers
 XMI0N t0n trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
