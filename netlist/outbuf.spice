@@ -44,7 +44,7 @@ XM3B x d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=26 l=0.5 nf=1 ad=7.54 as=7.54 pd
 
 * second stage
 * The second stage has the mirror's length and 4.6 times its width for 4.1 to 5.3 times its
-* current over the corners, so x rests near d1 (within 25 mV): offset within 3 mV.
+* current over the corners, so x rests near d1 (within 45 mV): offset within 3.5 mV.
 XM6 out x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.5 nf=1 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ 4.6 mirror widths at 20 ib, 2 mS for the output pole with 2.5 pF
 XM7 out ib vss vss sky130_fd_pr__nfet_01v8 w=400 l=1 nf=1 ad=116 as=116 pd=800.58 ps=800.58 $ 20x bias, 150 uA at ss_cold covers SR x 3.2 pF on the falling edge
 
