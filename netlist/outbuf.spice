@@ -39,18 +39,20 @@ XREA sa vss vss sky130_fd_pr__res_high_po w=1.41 l=100 $ about 26 kOhm, 28 uA at
 XREB sb vss vss sky130_fd_pr__res_high_po w=1.41 l=100 $ about 26 kOhm, 28 uA at ss_cold (0.73 V / R)
 
 * mirror load, I_pair/2 + I_R: 38 uA at ss_cold, 53 uA at ff_hot. It carries almost four
-* times the pair's current, so its mismatch reaches the input as gm3/gm1 times its VT
-* mismatch: 52 um2 a device (four times the first cut's) halves that VT mismatch; the
-* buffer's own offset sigma is 3.9 mV at ss_cold (6.7 mV at 26/0.5).
-XM3A d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=52 l=1 nf=1 ad=15.08 as=15.08 pd=104.58 ps=104.58 $ LVT for room under x at 1.62 V; area for matching
-XM3B x d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=52 l=1 nf=1 ad=15.08 as=15.08 pd=104.58 ps=104.58 $ LVT for room under x at 1.62 V; area for matching
+* times the pair's current, so its VT mismatch reaches the input times gm3/gm1; at L = 1 its
+* output resistance also keeps the second stage's mismatch off the pair's balance. 36 um2
+* a device: the buffer's own offset sigma is 4.0 mV at ss_cold (6.7 mV at 26/0.5, 3.9 mV at
+* 52/1, whose slower pole at d1 left a 4 mV dip after the rising slew at ff_hot).
+XM3A d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=1 nf=1 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ LVT for room under x at 1.62 V; area for matching
+XM3B x d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=1 nf=1 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ LVT for room under x at 1.62 V; area for matching
 
 * second stage
-* The second stage runs at about four times the mirror's current; at half the mirror's
-* length it rests x a little off d1: offset 2.1 mV at tt and ss_cold, 3.0 mV at ff_hot.
-XM6 out x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.5 nf=1 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ 4.6 mirror widths at 20 ib, 2 mS for the output pole with 2.5 pF
+* The second stage runs at about four times the mirror's current at half its length, so x
+* does not rest exactly at d1: systematic offset 2.8 mV at tt, 3.1 mV at ss_cold and 4.6 mV
+* at ff_hot at the 0.665 V floor.
+XM6 out x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.5 nf=1 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ 20 ib, 2 mS for the output pole with 2.5 pF
 XM7 out ib vss vss sky130_fd_pr__nfet_01v8 w=400 l=1 nf=1 ad=116 as=116 pd=800.58 ps=800.58 $ 20x bias, 150 uA at ss_cold covers SR x 3.2 pF on the falling edge
 
 * compensation
-XCC sb out sky130_fd_pr__cap_mim_m3_1 w=20.6 l=20.6 $ 0.85 pF: fu 35 MHz at ss_cold, 66 MHz at ff_hot (59 deg there with the larger mirror's pole)
+XCC sb out sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2 $ 0.9 pF: fu 40 MHz at ss_cold, 70 MHz at ff_hot; sets when the follower leaves its slew, against the core's slow settling
 .ends outbuf
