@@ -11,7 +11,7 @@ XMB ib ib vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 p
 XCB ib vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF, holds ib against the sink's Cgd kick while the output slews
 
 * tail
-XMT tail ib vss vss sky130_fd_pr__nfet_01v8 w=52 l=1 nf=1 ad=15.08 as=15.08 pd=104.58 ps=104.58 $ 2.6x bias, 20 uA at ss_cold from the real cell: SR = 20 uA / 0.7 pF = 28 V/us
+XMT tail ib vss vss sky130_fd_pr__nfet_01v8 w=52 l=1 nf=1 ad=15.08 as=15.08 pd=104.58 ps=104.58 $ 2.6x bias, 19 uA at ss_cold from the real cell: SR = 19 uA / 0.9 pF = 21 V/us
 
 * cascode gate: 0.25 ib from a PMOS copy into two stacked diodes, a level held to ground (not
 * to vdd or the input: sb must stay still while vdd or the common mode moves); sb sits at
