@@ -1,14 +1,16 @@
-* Rigtap output buffer headroom at the 0.665 V floor: tail and pair saturation, code 0 then code 16, trim 15
+* Rigtap headroom at trim 15: the output buffer's tail and pair at the 0.665 V floor (code 0), its tail
+* current at code 16, and every pair, cascode and tail of the buffer and both reference amplifiers at
+* codes 0 and 31, the ends of the buffer's input range
 .param vstart={vdd} tramp=1n trim=15 tslot=5u
 .csparam tslot={tslot}
 .csparam trim={trim}
 .include bench/dut.spice
 
-* code 0 for one slot, then code 16
-Vc0 c0_src 0 0
-Vc1 c1_src 0 0
-Vc2 c2_src 0 0
-Vc3 c3_src 0 0
+* code 0 for one slot, then code 16, then code 31
+Vc0 c0_src 0 PWL(0 0 {2*tslot} 0 {2*tslot+200p} {vdd})
+Vc1 c1_src 0 PWL(0 0 {2*tslot} 0 {2*tslot+200p} {vdd})
+Vc2 c2_src 0 PWL(0 0 {2*tslot} 0 {2*tslot+200p} {vdd})
+Vc3 c3_src 0 PWL(0 0 {2*tslot} 0 {2*tslot+200p} {vdd})
 Vc4 c4_src 0 PWL(0 0 {tslot} 0 {tslot+200p} {vdd})
 
 .control
@@ -17,7 +19,20 @@ save v(out)
 save @m.xdut.xopen.xbuf.xmt.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xopen.xbuf.xmt.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xopen.xbuf.xmt.msky130_fd_pr__nfet_01v8[id]
 save @m.xdut.xopen.xbuf.xm1a.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xopen.xbuf.xm1a.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 save @m.xdut.xopen.xbuf.xm1b.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xopen.xbuf.xm1b.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let tstop = 2*tslot
+* every pair, cascode and tail (one unit of each tail) of the buffer and both reference amplifiers
+save @m.xdut.xopen.xbuf.xmca.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xopen.xbuf.xmca.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save @m.xdut.xopen.xbuf.xmcb.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xopen.xbuf.xmcb.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save @m.xdut.xopen.xref.xatop.xmt1.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xopen.xref.xatop.xmt1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save @m.xdut.xopen.xref.xatop.xmn1a.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xopen.xref.xatop.xmn1a.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save @m.xdut.xopen.xref.xatop.xmn1b.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xopen.xref.xatop.xmn1b.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save @m.xdut.xopen.xref.xatop.xmc1a.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xopen.xref.xatop.xmc1a.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save @m.xdut.xopen.xref.xatop.xmc1b.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xopen.xref.xatop.xmc1b.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save @m.xdut.xopen.xref.xactr.xmt1.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xopen.xref.xactr.xmt1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save @m.xdut.xopen.xref.xactr.xmn1a.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xopen.xref.xactr.xmn1a.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save @m.xdut.xopen.xref.xactr.xmn1b.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xopen.xref.xactr.xmn1b.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save @m.xdut.xopen.xref.xactr.xmc1a.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xopen.xref.xactr.xmc1a.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save @m.xdut.xopen.xref.xactr.xmc1b.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xopen.xref.xactr.xmc1b.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let tstop = 3*tslot
 tran 5n $&tstop
 
 * operating point at the end of each slot
@@ -34,10 +49,20 @@ meas tran a_vdsat find @m.xdut.xopen.xbuf.xm1a.msky130_fd_pr__nfet_01v8_lvt[vdsa
 meas tran b_vds find @m.xdut.xopen.xbuf.xm1b.msky130_fd_pr__nfet_01v8_lvt[vds] at=$&t0
 meas tran b_vdsat find @m.xdut.xopen.xbuf.xm1b.msky130_fd_pr__nfet_01v8_lvt[vdsat] at=$&t0
 
+* the devices' VDS and vdsat over the run, read by the post at the end of the code-0 and
+* code-31 slots (the buffer's pair and tail too, at code 31)
+let t31 = 3*tslot - 10n
+meas tran out31 find v(out) at=$&t31
+set wr_singlescale
+set wr_vecnames
+wrdata headroom_devices.dat @m.xdut.xopen.xbuf.xmt.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xopen.xbuf.xmt.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xopen.xbuf.xm1a.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xopen.xbuf.xm1a.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xopen.xbuf.xm1b.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xopen.xbuf.xm1b.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xopen.xbuf.xmca.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xopen.xbuf.xmca.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xopen.xbuf.xmcb.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xopen.xbuf.xmcb.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xopen.xref.xatop.xmt1.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xopen.xref.xatop.xmt1.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xopen.xref.xatop.xmn1a.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xopen.xref.xatop.xmn1a.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xopen.xref.xatop.xmn1b.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xopen.xref.xatop.xmn1b.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xopen.xref.xatop.xmc1a.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xopen.xref.xatop.xmc1a.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xopen.xref.xatop.xmc1b.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xopen.xref.xatop.xmc1b.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xopen.xref.xactr.xmt1.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xopen.xref.xactr.xmt1.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xopen.xref.xactr.xmn1a.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xopen.xref.xactr.xmn1a.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xopen.xref.xactr.xmn1b.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xopen.xref.xactr.xmn1b.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xopen.xref.xactr.xmc1a.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xopen.xref.xactr.xmc1a.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xopen.xref.xactr.xmc1b.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xopen.xref.xactr.xmc1b.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+
 * operating point for the post: margins, the worse pair device and the level check
 echo "trim $&trim" > headroom.txt
 echo "out0 $&out0" >> headroom.txt
 echo "out16 $&out16" >> headroom.txt
+echo "out31 $&out31" >> headroom.txt
+echo "tslot $&tslot" >> headroom.txt
 echo "tail_vds $&tail_vds" >> headroom.txt
 echo "tail_vdsat $&tail_vdsat" >> headroom.txt
 echo "tail_id0 $&tail_id0" >> headroom.txt

@@ -9,15 +9,7 @@ Xopen vdd vss vref code0 code1 code2 code3 code4 trim0 trim1 trim2 trim3 out rt 
 .subckt rigtap_open vdd vss vref code0 code1 code2 code3 code4 trim0 trim1 trim2 trim3 out rt rt_amp rb rb_amp fb
 Xbias vdd vss ib_top ib_ctr ib_out bias
 Xref vdd vss vref trim0 trim1 trim2 trim3 rt rb ctr ib_top ib_ctr rt_amp rb_amp refbuf
-Xcore vdd_core vss rt rb ctr code0 code1 code2 code3 code4 dacin core
-
-* the core's local supply: its vdd pin feeds the bit drivers, whose high rails sit on the tree's
-* gates, and the tree's PMOS wells, both coupled into the taps and dacin. The core draws no
-* static current (static code pins), so the resistor drops only leakage; the drivers take a
-* code step's gate charge from the capacitor. Codes stepped faster than the 4 us pole sag it by
-* the average gate current times 100 kOhm: a count at 250 ns a code sags it 0.37 V at tt.
-XRCORE vdd vdd_core vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kOhm: with XCCORE a 40 kHz pole, about 28 dB less supply in the tree at 1 MHz; drops the core's leakage (0.8 uA at ff_hot) by 80 mV
-XCCORE vdd_core vss sky130_fd_pr__cap_mim_m3_1 w=141.4 l=141.4 $ 40 pF (20000 um2): a full-scale step takes 2..2.3 pC, a 57 mV droop on the tree's wells; 20 pF let it push the rt kick to 5 mV
+Xcore vdd vss rt rb ctr code0 code1 code2 code3 code4 dacin core
 Xbuf vdd vss dacin fb out ib_out outbuf
 Xcout out vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF: holds the VCO control against kickback and filters string noise
 

@@ -89,24 +89,65 @@ def least_saturated(devices):
     return name, margins[name]
 
 
+# the devices whose saturation headroom bench/headroom.sp writes over its run, by group
+HEADROOM_GROUPS = {
+    "buf_tail": [("xbuf.xmt", "nfet_01v8")],
+    "buf_pair": [("xbuf.xm1a", "nfet_01v8_lvt"), ("xbuf.xm1b", "nfet_01v8_lvt")],
+    "buf_cascode": [("xbuf.xmca", "nfet_01v8_lvt"), ("xbuf.xmcb", "nfet_01v8_lvt")],
+    "refamp_tail": [(f"xref.{amp}.xmt1", "nfet_01v8_lvt") for amp in ("xatop", "xactr")],
+    "refamp_pair": [(f"xref.{amp}.{dev}", "nfet_01v8_lvt") for amp in ("xatop", "xactr") for dev in ("xmn1a", "xmn1b")],
+    "refamp_cascode": [(f"xref.{amp}.{dev}", "nfet_01v8_lvt") for amp in ("xatop", "xactr") for dev in ("xmc1a", "xmc1b")],
+}
+
+
+def headroom_vector(device, model, quantity):
+    return f"@m.xdut.xopen.{device}.msky130_fd_pr__{model}[{quantity}]"
+
+
+def headroom_devices(folder, times):
+    """{group: (device, worst VDS - vdsat in volts over the times)} from headroom_devices.dat."""
+    names = [headroom_vector(device, model, quantity) for group in HEADROOM_GROUPS.values()
+             for device, model in group for quantity in ("vds", "vdsat")]
+    table = read_wrdata(folder / "headroom_devices.dat", names, min_rows=100)
+    if table["time"][-1] < max(times):
+        raise ValueError(f"{folder / 'headroom_devices.dat'}: ends before {max(times):g} s")
+    result = {}
+    for group, devices in HEADROOM_GROUPS.items():
+        margins = {}
+        for device, model in devices:
+            for at in times:
+                vds, vdsat = (float(np.interp(at, table["time"], table[headroom_vector(device, model, q)]))
+                              for q in ("vds", "vdsat"))
+                margins[f"{device} at {at * 1e6:.2f} us"] = (vds, vdsat)
+        result[group] = least_saturated(margins)
+    return result
+
+
 def headroom_figures(folder):
     """The output buffer's tail and worse pair device at the 0.665 V floor: VDS over vdsat at
-    code 0, and the tail current at codes 0 and 16, from the whole circuit's operating point.
-    A circuit whose output is off its code 0 or code 16 level gives no figure."""
+    code 0, and the tail current at codes 0 and 16, from the whole circuit's operating point;
+    and the least saturated pair, cascode and tail of the buffer and of both reference
+    amplifiers at codes 0 and 31. A circuit whose output is off its code 0, 16 or 31 level
+    gives no figure."""
     values = edges(folder / "headroom.txt")
     trim = int(values["trim"])
     lsb = transfer.span(trim) / 31
-    for code in (0, 16):
+    for code in (0, 16, 31):
         if abs(values[f"out{code}"] - transfer.level(code, trim)) >= lsb:
             print(f"the output is at {values[f'out{code}']:.4f} V at code {code}, off its level: no headroom figures")
             return {}
     device, pair_margin = least_saturated({"m1a": (values["a_vds"], values["a_vdsat"]),
                                            "m1b": (values["b_vds"], values["b_vdsat"])})
     print(f"worse pair device: {device}")
-    return {"tail_margin_mv": (values["tail_vds"] - values["tail_vdsat"]) * 1e3,
-            "pair_margin_mv": pair_margin * 1e3,
-            "tail_current_ratio": values["tail_id0"] / values["tail_id16"],
-            "tail_code0_ua": values["tail_id0"] * 1e6, "tail_code16_ua": values["tail_id16"] * 1e6}
+    figures = {"tail_margin_mv": (values["tail_vds"] - values["tail_vdsat"]) * 1e3,
+               "pair_margin_mv": pair_margin * 1e3,
+               "tail_current_ratio": values["tail_id0"] / values["tail_id16"],
+               "tail_code0_ua": values["tail_id0"] * 1e6, "tail_code16_ua": values["tail_id16"] * 1e6}
+    slot = values["tslot"]
+    for group, (device, margin) in headroom_devices(folder, (slot - 10e-9, 3 * slot - 10e-9)).items():
+        print(f"least saturated {group}: {device}, {margin * 1e3:.1f} mV")
+        figures[f"{group}_margin_mv"] = margin * 1e3
+    return figures
 
 
 def startup_case(time, value, ramp, code, trim, end):

@@ -99,11 +99,33 @@ def test_core_step_refuses_missing_edges(tmp_path):
 
 # headroom: the worse pair device at the floor
 
-def write_headroom(folder, a_vds=0.80, b_vds=0.80, out0=0.665, out16=0.9078, trim=15):
-    values = {"trim": trim, "out0": out0, "out16": out16, "tail_vds": 0.118, "tail_vdsat": 0.060,
-              "tail_id0": 26.4e-6, "tail_id16": 28.0e-6,
+TSLOT = 5e-6
+
+
+def write_devices(folder, vds=None, tend=3 * TSLOT):
+    """headroom_devices.dat: every device at VDS 0.3 V over vdsat 0.1 V, except those in vds,
+    {(device, slot): VDS}, held through slot 0 (code 0) or slot 2 (code 31)."""
+    vds = vds or {}
+    time = np.linspace(0, tend, 301)
+    columns, names = [time], ["time"]
+    for group in post.HEADROOM_GROUPS.values():
+        for device, model in group:
+            value = np.full_like(time, 0.3)
+            for (name, slot), level in vds.items():
+                if name == device:
+                    value[(time >= slot * TSLOT) & (time <= (slot + 1) * TSLOT)] = level
+            columns += [value, np.full_like(time, 0.1)]
+            names += [post.headroom_vector(device, model, "vds"), post.headroom_vector(device, model, "vdsat")]
+    rows = [" ".join(names)] + [" ".join(f"{c[k]:.9e}" for c in columns) for k in range(time.size)]
+    (folder / "headroom_devices.dat").write_text("\n".join(rows) + "\n")
+
+
+def write_headroom(folder, a_vds=0.80, b_vds=0.80, out0=0.665, out16=0.9078, out31=1.1349, trim=15, devices=None):
+    values = {"trim": trim, "out0": out0, "out16": out16, "out31": out31, "tslot": TSLOT,
+              "tail_vds": 0.118, "tail_vdsat": 0.060, "tail_id0": 26.4e-6, "tail_id16": 28.0e-6,
               "a_vds": a_vds, "a_vdsat": 0.050, "b_vds": b_vds, "b_vdsat": 0.048}
     (folder / "headroom.txt").write_text("".join(f"{name} {value}\n" for name, value in values.items()))
+    write_devices(folder, devices)
 
 
 @pytest.mark.parametrize("a_vds, b_vds", [(0.80, 0.75), (0.75, 0.80)])
@@ -129,7 +151,29 @@ def test_least_saturated_device(devices, expected):
     assert margin == pytest.approx(expected[1])
 
 
-@pytest.mark.parametrize("levels", [{"out0": 0.70}, {"out16": 0.95}])
+@pytest.mark.parametrize("first, second", [(0.25, 0.15), (0.15, 0.25)])
+def test_headroom_takes_the_least_saturated_device_of_each_group(tmp_path, capsys, first, second):
+    # the A_ctr pair's devices, one at code 0 and one at code 31, in both orders
+    write_headroom(tmp_path, devices={("xref.xactr.xmn1a", 0): first, ("xref.xactr.xmn1b", 2): second})
+    figures = post.headroom_figures(tmp_path)
+    assert figures["refamp_pair_margin_mv"] == pytest.approx((min(first, second) - 0.1) * 1e3)
+    assert figures["refamp_cascode_margin_mv"] == pytest.approx(200)
+    assert figures["buf_cascode_margin_mv"] == pytest.approx(200)
+    worse = "xref.xactr.xmn1a at 4.99 us" if first < second else "xref.xactr.xmn1b at 14.99 us"
+    assert f"least saturated refamp_pair: {worse}" in capsys.readouterr().out
+
+
+def test_headroom_refuses_a_short_or_missing_device_record(tmp_path):
+    write_headroom(tmp_path)
+    write_devices(tmp_path, tend=2 * TSLOT)
+    with pytest.raises(ValueError):
+        post.headroom_figures(tmp_path)
+    (tmp_path / "headroom_devices.dat").unlink()
+    with pytest.raises(SpiceOutputError):
+        post.headroom_figures(tmp_path)
+
+
+@pytest.mark.parametrize("levels", [{"out0": 0.70}, {"out16": 0.95}, {"out31": 1.10}])
 def test_headroom_gives_no_figure_off_the_levels(tmp_path, levels):
     write_headroom(tmp_path, **levels)
     assert post.headroom_figures(tmp_path) == {}
