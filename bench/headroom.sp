@@ -1,6 +1,6 @@
 * Rigtap headroom at trim 15: the output buffer's tail and pair at the 0.665 V floor (code 0), its tail
-* current at code 16, and every pair, cascode and tail of the buffer and both reference amplifiers at
-* codes 0 and 31, the ends of the buffer's input range
+* current at code 16, and the buffer's tail and pair and every pair, cascode and tail of both
+* reference amplifiers at codes 0 and 31, the ends of the buffer's input range
 .param vstart={vdd} tramp=1n trim=15 tslot=5u
 .csparam tslot={tslot}
 .csparam trim={trim}
@@ -19,9 +19,7 @@ save v(out)
 save @m.xdut.xopen.xbuf.xmt.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xopen.xbuf.xmt.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xopen.xbuf.xmt.msky130_fd_pr__nfet_01v8[id]
 save @m.xdut.xopen.xbuf.xm1a.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xopen.xbuf.xm1a.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 save @m.xdut.xopen.xbuf.xm1b.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xopen.xbuf.xm1b.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-* every pair, cascode and tail (one unit of each tail) of the buffer and both reference amplifiers
-save @m.xdut.xopen.xbuf.xmca.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xopen.xbuf.xmca.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-save @m.xdut.xopen.xbuf.xmcb.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xopen.xbuf.xmcb.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+* every pair, cascode and tail (one unit of each tail) of both reference amplifiers
 save @m.xdut.xopen.xref.xatop.xmt1.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xopen.xref.xatop.xmt1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 save @m.xdut.xopen.xref.xatop.xmn1a.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xopen.xref.xatop.xmn1a.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 save @m.xdut.xopen.xref.xatop.xmn1b.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xopen.xref.xatop.xmn1b.msky130_fd_pr__nfet_01v8_lvt[vdsat]
@@ -55,7 +53,7 @@ let t31 = 3*tslot - 10n
 meas tran out31 find v(out) at=$&t31
 set wr_singlescale
 set wr_vecnames
-wrdata headroom_devices.dat @m.xdut.xopen.xbuf.xmt.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xopen.xbuf.xmt.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xopen.xbuf.xm1a.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xopen.xbuf.xm1a.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xopen.xbuf.xm1b.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xopen.xbuf.xm1b.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xopen.xbuf.xmca.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xopen.xbuf.xmca.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xopen.xbuf.xmcb.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xopen.xbuf.xmcb.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xopen.xref.xatop.xmt1.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xopen.xref.xatop.xmt1.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xopen.xref.xatop.xmn1a.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xopen.xref.xatop.xmn1a.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xopen.xref.xatop.xmn1b.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xopen.xref.xatop.xmn1b.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xopen.xref.xatop.xmc1a.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xopen.xref.xatop.xmc1a.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xopen.xref.xatop.xmc1b.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xopen.xref.xatop.xmc1b.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xopen.xref.xactr.xmt1.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xopen.xref.xactr.xmt1.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xopen.xref.xactr.xmn1a.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xopen.xref.xactr.xmn1a.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xopen.xref.xactr.xmn1b.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xopen.xref.xactr.xmn1b.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xopen.xref.xactr.xmc1a.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xopen.xref.xactr.xmc1a.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xopen.xref.xactr.xmc1b.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xopen.xref.xactr.xmc1b.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+wrdata headroom_devices.dat @m.xdut.xopen.xbuf.xmt.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xopen.xbuf.xmt.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xopen.xbuf.xm1a.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xopen.xbuf.xm1a.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xopen.xbuf.xm1b.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xopen.xbuf.xm1b.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xopen.xref.xatop.xmt1.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xopen.xref.xatop.xmt1.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xopen.xref.xatop.xmn1a.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xopen.xref.xatop.xmn1a.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xopen.xref.xatop.xmn1b.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xopen.xref.xatop.xmn1b.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xopen.xref.xatop.xmc1a.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xopen.xref.xatop.xmc1a.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xopen.xref.xatop.xmc1b.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xopen.xref.xatop.xmc1b.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xopen.xref.xactr.xmt1.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xopen.xref.xactr.xmt1.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xopen.xref.xactr.xmn1a.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xopen.xref.xactr.xmn1a.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xopen.xref.xactr.xmn1b.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xopen.xref.xactr.xmn1b.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xopen.xref.xactr.xmc1a.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xopen.xref.xactr.xmc1a.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xopen.xref.xactr.xmc1b.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xopen.xref.xactr.xmc1b.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 
 * operating point for the post: margins, the worse pair device and the level check
 echo "trim $&trim" > headroom.txt

@@ -93,7 +93,6 @@ def least_saturated(devices):
 HEADROOM_GROUPS = {
     "buf_tail": [("xbuf.xmt", "nfet_01v8")],
     "buf_pair": [("xbuf.xm1a", "nfet_01v8_lvt"), ("xbuf.xm1b", "nfet_01v8_lvt")],
-    "buf_cascode": [("xbuf.xmca", "nfet_01v8_lvt"), ("xbuf.xmcb", "nfet_01v8_lvt")],
     "refamp_tail": [(f"xref.{amp}.xmt1", "nfet_01v8_lvt") for amp in ("xatop", "xactr")],
     "refamp_pair": [(f"xref.{amp}.{dev}", "nfet_01v8_lvt") for amp in ("xatop", "xactr") for dev in ("xmn1a", "xmn1b")],
     "refamp_cascode": [(f"xref.{amp}.{dev}", "nfet_01v8_lvt") for amp in ("xatop", "xactr") for dev in ("xmc1a", "xmc1b")],
@@ -104,10 +103,20 @@ def headroom_vector(device, model, quantity):
     return f"@m.xdut.xopen.{device}.msky130_fd_pr__{model}[{quantity}]"
 
 
+def headroom_order():
+    """The devices in the order the deck writes them: the buffer's tail and pair, then each
+    amplifier's tail, pair and cascodes."""
+    devices = [device for group in ("buf_tail", "buf_pair") for device in HEADROOM_GROUPS[group]]
+    for amp in ("xatop", "xactr"):
+        devices += [device for group in ("refamp_tail", "refamp_pair", "refamp_cascode")
+                    for device in HEADROOM_GROUPS[group] if f".{amp}." in device[0]]
+    return devices
+
+
 def headroom_devices(folder, times):
     """{group: (device, worst VDS - vdsat in volts over the times)} from headroom_devices.dat."""
-    names = [headroom_vector(device, model, quantity) for group in HEADROOM_GROUPS.values()
-             for device, model in group for quantity in ("vds", "vdsat")]
+    names = [headroom_vector(device, model, quantity) for device, model in headroom_order()
+             for quantity in ("vds", "vdsat")]
     table = read_wrdata(folder / "headroom_devices.dat", names, min_rows=100)
     if table["time"][-1] < max(times):
         raise ValueError(f"{folder / 'headroom_devices.dat'}: ends before {max(times):g} s")
@@ -126,16 +135,19 @@ def headroom_devices(folder, times):
 def headroom_figures(folder):
     """The output buffer's tail and worse pair device at the 0.665 V floor: VDS over vdsat at
     code 0, and the tail current at codes 0 and 16, from the whole circuit's operating point;
-    and the least saturated pair, cascode and tail of the buffer and of both reference
-    amplifiers at codes 0 and 31. A circuit whose output is off its code 0, 16 or 31 level
-    gives no figure."""
+    and the least saturated tail and pair of the buffer, and tail, pair and cascode of both
+    reference amplifiers, at codes 0 and 31. A circuit whose span is more than 20 % off its trim's, or
+    whose code 16 is off the line through codes 0 and 31 by half an LSB, gives no figure."""
     values = edges(folder / "headroom.txt")
     trim = int(values["trim"])
-    lsb = transfer.span(trim) / 31
-    for code in (0, 16, 31):
-        if abs(values[f"out{code}"] - transfer.level(code, trim)) >= lsb:
-            print(f"the output is at {values[f'out{code}']:.4f} V at code {code}, off its level: no headroom figures")
-            return {}
+    # a live circuit: its span near the trim's, and code 16 on the line through codes 0 and 31
+    # (a mismatch sample's untrimmed span and offsets may move code 0 by more than an LSB)
+    span = values["out31"] - values["out0"]
+    line16 = values["out0"] + 16 * span / 31
+    if abs(span / transfer.span(trim) - 1) > 0.2 or abs(values["out16"] - line16) > 0.5 * span / 31:
+        print(f"the output is at {values['out0']:.4f}, {values['out16']:.4f} and {values['out31']:.4f} V at "
+              f"codes 0, 16 and 31, off its levels: no headroom figures")
+        return {}
     device, pair_margin = least_saturated({"m1a": (values["a_vds"], values["a_vdsat"]),
                                            "m1b": (values["b_vds"], values["b_vdsat"])})
     print(f"worse pair device: {device}")

@@ -108,14 +108,13 @@ def write_devices(folder, vds=None, tend=3 * TSLOT):
     vds = vds or {}
     time = np.linspace(0, tend, 301)
     columns, names = [time], ["time"]
-    for group in post.HEADROOM_GROUPS.values():
-        for device, model in group:
-            value = np.full_like(time, 0.3)
-            for (name, slot), level in vds.items():
-                if name == device:
-                    value[(time >= slot * TSLOT) & (time <= (slot + 1) * TSLOT)] = level
-            columns += [value, np.full_like(time, 0.1)]
-            names += [post.headroom_vector(device, model, "vds"), post.headroom_vector(device, model, "vdsat")]
+    for device, model in post.headroom_order():
+        value = np.full_like(time, 0.3)
+        for (name, slot), level in vds.items():
+            if name == device:
+                value[(time >= slot * TSLOT) & (time <= (slot + 1) * TSLOT)] = level
+        columns += [value, np.full_like(time, 0.1)]
+        names += [post.headroom_vector(device, model, "vds"), post.headroom_vector(device, model, "vdsat")]
     rows = [" ".join(names)] + [" ".join(f"{c[k]:.9e}" for c in columns) for k in range(time.size)]
     (folder / "headroom_devices.dat").write_text("\n".join(rows) + "\n")
 
@@ -158,7 +157,6 @@ def test_headroom_takes_the_least_saturated_device_of_each_group(tmp_path, capsy
     figures = post.headroom_figures(tmp_path)
     assert figures["refamp_pair_margin_mv"] == pytest.approx((min(first, second) - 0.1) * 1e3)
     assert figures["refamp_cascode_margin_mv"] == pytest.approx(200)
-    assert figures["buf_cascode_margin_mv"] == pytest.approx(200)
     worse = "xref.xactr.xmn1a at 4.99 us" if first < second else "xref.xactr.xmn1b at 14.99 us"
     assert f"least saturated refamp_pair: {worse}" in capsys.readouterr().out
 
@@ -173,7 +171,14 @@ def test_headroom_refuses_a_short_or_missing_device_record(tmp_path):
         post.headroom_figures(tmp_path)
 
 
-@pytest.mark.parametrize("levels", [{"out0": 0.70}, {"out16": 0.95}, {"out31": 1.10}])
+def test_headroom_takes_a_sample_whose_levels_all_sit_high(tmp_path):
+    shift = 0.0178
+    write_headroom(tmp_path, out0=0.665 + shift, out16=0.9078 + shift, out31=1.1349 + shift)
+    assert post.headroom_figures(tmp_path)["tail_margin_mv"] == pytest.approx(58.0)
+
+
+@pytest.mark.parametrize("levels", [{"out0": 0.70}, {"out16": 0.95}, {"out31": 1.10},
+                                    {"out0": 0.3, "out16": 0.3, "out31": 0.3}])
 def test_headroom_gives_no_figure_off_the_levels(tmp_path, levels):
     write_headroom(tmp_path, **levels)
     assert post.headroom_figures(tmp_path) == {}

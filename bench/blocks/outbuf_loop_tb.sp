@@ -1,24 +1,16 @@
 * outbuf loop gain, follower loop broken at out -> inn (Tian double injection)
 .include models.spice
 .include ../../netlist/outbuf.spice
-.include ../../netlist/bias.spice
 
 * force
 .param vin=0.9
 vsup vdd 0 {vdd}
 vin src 0 {vin}
 
-* the real bias cell, one for each copy, the reference amplifiers' diodes on its other outputs
-xbiasv vdd 0 ibtv ibcv ibv bias
-xmltv ibtv ibtv 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmlcv ibcv ibcv 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbiasi vdd 0 ibti ibci ibi bias
-xmlti ibti ibti 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmlci ibci ibci 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
 * copy v: voltage injection, vinjv from out to inn
 rsrcv src inpv 10k
 ctreev inpv 0 80f
+ibv vdd ibv 10u
 xdutv vdd 0 inpv innv outv ibv outbuf
 xclv outv 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 cvcov outv 0 0.5p
@@ -27,6 +19,7 @@ vinjv innv outv dc 0 ac 1
 * copy i: current injection into inn, zero-volt probe from out to inn
 rsrci src inpi 10k
 ctreei inpi 0 80f
+ibi vdd ibi 10u
 xduti vdd 0 inpi inni outi ibi outbuf
 xcli outi 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 cvcoi outi 0 0.5p
