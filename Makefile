@@ -85,6 +85,7 @@ DATASHEET := build/datasheet
 DATASHEET_JOBS ?= 4
 DATASHEET_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 DATASHEET_TRIMS := 0,15
+NOISE_CODE_CORNERS := tt,ss_hot
 datasheet_run = $(PYTHON) -m rigtap.job $(2) -j $(DATASHEET_JOBS) --out $(DATASHEET)/$(1) | tee $(DATASHEET)/$(1).txt
 
 datasheet: pydeps layout-picture extract
@@ -97,7 +98,7 @@ datasheet: pydeps layout-picture extract
 	$(call datasheet_run,noise,noise --corner tt)
 	$(call datasheet_run,loops,outbuf_loop refbuf_loop --corner tt)
 	$(call datasheet_run,psrr,psrr --corner $(DATASHEET_CORNERS))
-	$(call datasheet_run,noise_codes,noise_codes --corner tt,ss_hot --trim $(DATASHEET_TRIMS))
+	$(call datasheet_run,noise_codes,noise_codes --corner $(NOISE_CODE_CORNERS) --trim $(DATASHEET_TRIMS))
 	$(PYTHON) -m rigtap.plots $(DATASHEET) doc
 
 clean:

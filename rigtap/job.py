@@ -121,6 +121,8 @@ def run_deck(bench, folder, corner, trim, cells, env):
     if result.returncode != 0 or errors:
         raise JobError(f"ngspice failed on {run} ({errors[0].strip() if errors else result.returncode}), "
                        f"see {folder / 'run.log'}")
+    if "post" not in bench:
+        return figures(log)
     return figures(log) | figures(execute(bench["post"], folder, folder / "post.log", env))
 
 

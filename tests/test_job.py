@@ -43,3 +43,14 @@ def test_a_command_figure_is_returned(tmp_path):
     found = job.run(bench, tmp_path, "ss_cold", 15, tmp_path / "cells.spice", {"PDK_ROOT": "/nokit", "PATH": "/usr/bin:/bin"})
     assert found == {"figure": 1.5}
     assert (tmp_path / "spec" / "probe" / "ss_cold_trim_15.0" / "command.log").read_text().startswith("corner ss_cold")
+
+
+def test_a_deck_without_a_post_gives_its_printed_figures(tmp_path, monkeypatch):
+    deck = tmp_path / "probe.sp"
+    deck.write_text("* probe\nV1 a 0 1\nR1 a 0 1k\n.control\nop\necho \"p_mw = 0.83\"\n.endc\n.end\n")
+    (tmp_path / "cells.spice").write_text("* no cells\n")
+    monkeypatch.setattr(job, "header", lambda corner, trim: "")
+    monkeypatch.setattr(job, "ROOT", tmp_path)
+    bench = {"name": "probe", "deck": "probe.sp"}
+    found = job.run(bench, tmp_path, "tt", None, tmp_path / "cells.spice", {"PATH": "/usr/bin:/bin:/usr/local/bin"})
+    assert found == {"p_mw": pytest.approx(0.83)}
