@@ -169,12 +169,10 @@ def read_loop(folder, probe, case):
 
 def read_loop_cases(folder, cases):
     """Check each case's operating point (cases.txt) as the sign-off does."""
-    levels = post.case_levels(folder / "cases.txt")
-    for case in cases:
-        if case not in levels:
-            raise SpiceOutputError(f"{folder / 'cases.txt'}: no operating point for {case}")
-        post.check_case(case, levels[case])
-    return levels
+    try:
+        return post.checked_cases(folder, cases)
+    except ValueError as error:
+        raise SpiceOutputError(f"{folder / 'cases.txt'}: {error}") from None
 
 
 # ---- drawing
@@ -380,15 +378,8 @@ def draw_psrr(run, path):
 
 def read_noise_codes(folder):
     """The output noise at 1 MHz at each code (V/rtHz), every case's level checked."""
-    levels = post.case_levels(folder / "cases.txt")
-    density = []
-    for code in range(transfer.CODES):
-        case = f"code{code}"
-        if case not in levels:
-            raise SpiceOutputError(f"{folder / 'cases.txt'}: no operating point for {case}")
-        post.check_case(case, levels[case])
-        density.append(post.noise_point(folder / f"noise_{case}.raw")[0])
-    return np.array(density)
+    cases = read_loop_cases(folder, [f"code{code}" for code in range(transfer.CODES)])
+    return np.array([post.noise_point(folder / f"noise_{case}.raw")[0] for case in cases])
 
 
 def draw_noise_codes(run, path):

@@ -282,14 +282,28 @@ def check_case(case, values):
         raise ValueError(f"{case}: output {out:.4f} V, tap {code} is at {tap:.4f} V")
 
 
-def loop_figures(folder, probes, cases):
-    """Each probe's margin in every case, and per probe the worst case's margin."""
+def take_worst(result, cases, figure, label, pick=min):
+    """Name the case whose figure(case) is picked and copy its value under label."""
+    worst = pick(cases, key=lambda case: result[figure(case)])
+    print(f"worst case of {label}: {worst}")
+    result[label] = result[figure(worst)]
+    return worst
+
+
+def checked_cases(folder, cases):
+    """The cases, each with its operating point in cases.txt at its trim and code."""
     levels = case_levels(folder / "cases.txt")
-    result = {}
     for case in cases:
         if case not in levels:
             raise ValueError(f"{case}: no operating point in cases.txt")
         check_case(case, levels[case])
+    return cases
+
+
+def loop_figures(folder, probes, cases):
+    """Each probe's margin in every case, and per probe the worst case's margin."""
+    checked_cases(folder, cases)
+    result = {}
     for probe in probes:
         worst = None
         for case in cases:
@@ -326,19 +340,14 @@ def rejection_db(frequency, gain, at):
 
 def psrr_figures(folder, cases):
     """psrr_<f>_db, the worst case's rejection at each frequency, and every case's."""
-    levels = case_levels(folder / "cases.txt")
+    checked_cases(folder, cases)
     result = {}
     for case in cases:
-        if case not in levels:
-            raise ValueError(f"{case}: no operating point in cases.txt")
-        check_case(case, levels[case])
         run = read_wrdata(folder / f"psrr_{case}.dat", ["vo"], complex_names=("vo",), min_rows=20)
         for label, at in PSRR_FREQUENCIES.items():
             result[f"psrr_{case}_{label}_db"] = rejection_db(run["frequency"], run["vo"], at)
     for label in PSRR_FREQUENCIES:
-        worst = min(cases, key=lambda case: result[f"psrr_{case}_{label}_db"])
-        print(f"worst case at {label}: {worst}")
-        result[f"psrr_{label}_db"] = result[f"psrr_{worst}_{label}_db"]
+        take_worst(result, cases, lambda case: f"psrr_{case}_{label}_db", f"psrr_{label}_db")
     return result
 
 
@@ -389,21 +398,14 @@ def noise_figures(folder):
             total, devices = noise_point(folder / f"noise_{case}.raw")
             print_contributors(f"{case}: ", total, devices)
             result[f"vn_1mhz_{case}_nv"] = total * 1e9
-        worst = max(cases, key=lambda case: result[f"vn_1mhz_{case}_nv"])
-        print(f"worst case of {code}: {worst}")
-        result[f"vn_1mhz_{code}_nv"] = result[f"vn_1mhz_{worst}_nv"]
+        take_worst(result, cases, lambda case: f"vn_1mhz_{case}_nv", f"vn_1mhz_{code}_nv", pick=max)
     return result
 
 
 def noise_codes_figures(folder):
     """vn_1mhz_codeK_nv at every code of one trim (bench/noise_codes.sp), each case's level checked."""
-    levels = case_levels(folder / "cases.txt")
     result = {}
-    for code in range(transfer.CODES):
-        case = f"code{code}"
-        if case not in levels:
-            raise ValueError(f"{case}: no operating point in cases.txt")
-        check_case(case, levels[case])
+    for case in checked_cases(folder, [f"code{code}" for code in range(transfer.CODES)]):
         total, _ = noise_point(folder / f"noise_{case}.raw")
         result[f"vn_1mhz_{case}_nv"] = total * 1e9
     worst = max(result, key=result.get)

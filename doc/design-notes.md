@@ -27,6 +27,12 @@ estimates; from there on the core is the extracted layout unless a figure says o
   "Tail headroom at the floor").
 - The string is drawn as two columns with the tree between them, not one column, and every
   tree gate is drawn in fingers (see "Drawn core").
+- The output buffer keeps its plain Miller compensation. The plan's cascode-compensated
+  buffer was built and set aside: it moved core_settle in steps with its Miller capacitor
+  and lost its cascode's headroom at ss_cold (see "Output buffer: a cascode-compensated cut,
+  set aside").
+- trimsel's bit inverters and selector wells sit on a local RC supply, for supply
+  rejection (see "The switches' supply coupling").
 - The model's tau comes from the output buffer's settling envelope after 10 mV steps that
   end at each full-scale level, driven through the tree's resistance at that level, not
   from one small step at mid-rail (see "Model").
@@ -633,3 +639,190 @@ and 1e-5 alike, at four to five times the cost, and source stepping alone gave l
 1 V off. A transient from a 1 us supply ramp at code 0 settles to 0.6659425 V within 0.01 mV
 after about 45 us, the dynamic gmin stepping's level. The benches keep the default, and a
 change of stepping options needs the same check against a transient.
+
+## Reference amplifier and output buffer, second cut
+
+### Three weaknesses that no row saw (R18, R19, R29)
+The signed circuit met every locked row, but the review measured three figures outside them.
+Two new benches and new project rows in signoff/rigtap.toml now print them:
+
+- psrr runs AC on the supply source at codes 0, 16 and 31 and trims 0 and 15, from the
+  closed circuit of bench/loops.spice, and prints the worst rejection at 10 kHz, 100 kHz,
+  1 MHz and 10 MHz. Rows: 40 dB or more at 100 kHz and 30 dB or more at 1 MHz at every
+  corner; the other two are printed.
+- noise also reads codes 0 and 31 at trims 0 and 15 after the locked code-16 point (whose
+  figure is unchanged: 25.8888 nV/rtHz at tt before and after), and prints the worse trim
+  of each code. Rows: 50 nV/rtHz at every corner, and printed aims of 40.
+- settle's humps get printed rows of 1.25 mV, half the 6-bit mode's 2.5 mV band.
+- headroom adds a code-31 slot and prints the least saturated pair, cascode and tail of the
+  buffer and of both reference amplifiers at codes 0 and 31 (trim 15, ss_cold, ten
+  mismatch samples), each a row of 0 mV or more.
+
+The signed circuit on these benches (`python3 -m rigtap.job psrr noise --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot` at commit fd3406b, extracted core, nominal devices):
+
+| corner | psrr 10 kHz | 100 kHz | 1 MHz | 10 MHz (dB) | noise code 16 | code 0 | code 31 (nV/rtHz) |
+|---|---|---|---|---|---|---|---|
+| tt | 51.6 | 34.5 | 14.5 | 9.0 | 25.9 | 46.3 | 34.8 |
+| ss_cold | 49.1 | 32.2 | 13.0 | 8.1 | 26.7 | 45.1 | 34.5 |
+| ss_hot | 49.4 | 32.3 | 13.2 | 8.0 | 31.3 | 53.5 | 41.9 |
+| ff_cold | 53.2 | 37.0 | 16.2 | 8.9 | 21.7 | 39.7 | 28.5 |
+| ff_hot | 52.3 | 36.9 | 16.1 | 8.9 | 26.4 | 48.5 | 35.3 |
+
+The worst case at 100 kHz and 1 MHz is code 16, trim 15. Code 0 misses 50 nV/rtHz at
+ss_hot. The largest contributors at code 0 are A_ctr's pair devices (17.5 nV/rtHz each at
+tt) and the top resistor of the trim ladder (11.3); at code 31 the trim ladder's top
+resistors (12.2 each) and A_top's pair.
+
+### Reference amplifier: cascode compensation and a quieter pair (R18, R19, R27)
+The figures of this part come from `signoff sim signoff/rigtap.toml` runs of the whole
+circuit (extracted core, nominal devices) at the first cut, commit 29bf167, and at the
+damped cut, 66e78d7, or from scratch copies of them with the one change named, and from
+`make refamp_tb` where a block bench is named.
+
+The refamp's Miller capacitor (8 pF) now returns its current through a common-gate NMOS
+(XMC1B) into the pair's drain, so above the dominant pole the PMOS second stage's gate
+rides on its mirror, that is on vdd. The pair is 192/1.5, four times the old area, at 30 uA
+a side, twice the old current. The cascode gate sits one narrow diode (XMRC) above the tail,
+about 1.11 V at ss_cold, which leaves the pair about 0.2 V of VDS at every corner.
+
+- The cascode gate was first a resistor replica (22 kOhm from a 10 uA copy). At about
+  31 kOhm the current source's noise and the bias cell's supply ripple reached the input
+  through the Miller capacitor: 6.5 nV/rtHz more in the amplifier and 33 dB instead of 44 dB
+  of rejection at rt. A diode to the tail holds the gate at about 9 kOhm.
+- With cascodes no stronger than the pair, the loop gain above the gm/Cc zero stays near
+  0 dB, and the span loop crossed near 30 MHz with 40.7 degrees at ss_cold (block bench).
+  Extra current through the cascode fixed the margin but its current source added noise
+  (59.1 nV/rtHz at code 0). Cascodes of 192/0.5 at the pair's own current, in deep weak
+  inversion, give the most gm without it.
+- A first pair of 96/3 sat in moderate inversion and gave 58.0 nV/rtHz at code 0 (ss_hot).
+- The first whole-circuit run of this amplifier left a fall hump of 8.29 mV and a rise hump
+  of 4.61 mV at ff_hot, trim 15 (2.24 and 1.31 mV before). The inner loop (out, Miller
+  capacitor, cascode source, d2, second stage, reservoir) has about 20 degrees, because the
+  Miller current reaches d2 only through the cascode's source (a pole near 15 MHz), and rb
+  rang at about 29 MHz after the tree's kick. A damper from d2 to vdd (4 kOhm in series
+  with 18 pF) flattens that loop's gain above about 2 MHz. Its capacitor goes to vdd, so d2
+  still follows the supply. Smaller dampers (9 or 12 pF, or 6 kOhm with 9 pF) left 1.3 to
+  2.6 mV, a plain 2 pF capacitor moved the inner crossing onto the outer one, a nulling
+  resistor in series with the Miller capacitor added a pole, and an isolation resistor
+  between amplifier and reservoir (100 to 1200 Ohm) left the outer loop underdamped with a
+  4.6 mV hump.
+- The damper cut the span loop's margin to 37.9 degrees at ff_hot, because the larger
+  pair's gate sits on the trim tap. A second speed-up capacitor of 2.4 pF from rt to the
+  tap, beside trimsel's 0.8 pF, brings it back to 54.5 degrees.
+- The damper also lowers the loop gain at 1 MHz, so the bias cell's noise through the
+  amplifiers' sinks and refbuf's rb sink reached code 0 (53.2 nV/rtHz at ss_hot). Their
+  gates now sit behind RC filters (0.5 MOhm with 4 pF).
+- CG needs no new match: A_ctr's input sits at the servo's virtual ground, and a scratch AC
+  run gives ctr/rt within 6e-5 at 100 kHz with the old width.
+
+### Output buffer: a cascode-compensated cut, set aside (R25, R28, R31)
+The figures of this part come from `signoff sim` runs of the whole circuit (extracted
+core, nominal devices, the signed reference amplifier) at the cut's commits 0c657b7 (first
+cut) and b055376 (36/1 mirror, 0.9 pF), from scratch copies of them with the one change
+named, and from a block Monte Carlo of the buffer alone. The ss_cold supply rejection and
+the cascode-gate trials come from `signoff sim` and `python3 -m rigtap.job` runs at 69b9dc9
+(both second cuts assembled) and scratch copies of it.
+
+A cascode-compensated output buffer was built and measured, and the buffer stays the signed
+plain-Miller cut. In the tried cut the Miller capacitor (0.7 to 0.9 pF) went from out to sb,
+the drain of the x-side pair device and the source of an NMOS cascode, whose gate came from
+two stacked standard-VT diodes, a level held to ground. Resistors from the pair's drains to
+vss gave the cascodes about three times the pair's current. The tail was 2.6 times the bias
+current, about 19 uA at ss_cold from the real bias cell. Alone, with the reference side on a
+clean supply, it rejected the supply by 53 to 58 dB at 1 MHz (31 dB before). These are the
+failures met on the way, and the reasons it was set aside:
+
+- A cascode gate on a diode from the tail made sb follow the input, so the capacitor fed
+  the input step forward: 110 mV overshoot, 145 mV undershoot, 9.6 degrees at ff_hot.
+- Cascodes at the pair's own current left the loop gain flat near 0 dB above gm_c/Cc, so it
+  crossed at the 170 to 220 MHz pole pair with 19 to 35 degrees and 9 to 14 dB of peaking.
+  The resistors from the pair's drains gave the cascodes the extra current.
+- With the mirror carrying about four times the pair's current, its mismatch reaches the
+  input multiplied by gm3/gm1. Offset sigma of the buffer alone (ss_cold, 40 seeds): 2.81 mV
+  for the signed buffer, 6.68 mV with a 26/0.5 mirror, 4.00 mV with 36/1. A 52/1 mirror
+  matched a little better, but its slow pole at d1 left a 4.1 mV rise hump at ff_hot.
+- core_settle first went to 20.86 ns at ss_hot. The buffer is not the slow part. With an
+  ideal follower of 1 fF input in its place, the core alone needs 25.4 ns at ss_hot and
+  22.95 ns at ss_cold, with an error of about 1 mV that decays with about 14 ns. A buffer
+  pulls about 20 fC from dacin while it slews and gives 1.5 to 3 fC back as it leaves the
+  slew, and that charge, landing 12 to 20 ns after the step, cancels part of the core's tail.
+  The signed buffer does the same. Filtering the bias or the cascode gate changed nothing
+  (25.6 ns without the kick), and more bias current (eight units in the cell's ib_out branch)
+  gave 24.2 to 25.6 ns, since the buffer then gives its charge back too early. Cc sets the
+  timing, and core_settle moves in steps with it (ss_cold / ss_hot: 0.8 pF 17.8 / 20.2 ns,
+  0.85 pF 18.5 / 19.3 ns, 0.9 pF 19.15 / 18.1 ns).
+- At 1.62 V and ss_cold the cascode and the pair share too little room: with the pair's
+  source near 0.53 V at the top of the range and x near 0.77 V, the cut kept 12 to 24 mV on
+  its cascode over ten mismatch samples. Its gain and its rejection at low frequency fell
+  there: 37.8 dB at 100 kHz and 39.3 dB at 10 kHz at ss_cold in the whole circuit, under the
+  40 dB row, where the other corners gave 45 to 50 dB. Lowering the cascode gate (the upper
+  diode 6/1 or 12/1 instead of 3/1) brought ss_cold to 41.9 and 44.0 dB, but put the pair in
+  triode at the top of the range at ff_hot (-17 mV with 12/1) and moved core_settle at
+  ss_hot to 20.70 and 22.48 ns, over the locked 20 ns.
+- At the whole-circuit level its gain at 1 MHz was small, because the core sets that figure
+  (next section): 23.7 to 27.5 dB against 20.9 to 24.4 dB with the signed buffer.
+
+With the signed buffer the tail stays at what the bias cell gives (27.8 uA at ss_cold) and
+core_settle at 19.05 ns there. In the tried cut more current made core_settle worse, and the
+core alone is slower than the row, so the margin for the 6-bit tree has to come from the
+tree's path, not from the buffer's current.
+
+### The switches' supply coupling (R18)
+With the new amplifiers the reference side still gave only 26.9 dB at 1 MHz (tt, worst code
+16, the buffer on a clean supply; a scratch copy of the psrr deck at 29bf167). The
+contributions below come from scratch copies of the psrr deck at f601833 (before) and
+cafba32 (both local supplies), and the whole-circuit figures of the three core-supply
+attempts from `signoff sim` psrr and settle runs at 11f9505 (the 100 kOhm / 40 pF supply)
+and scratch copies of it. Splitting the supply by superposition in scratch copies of
+the psrr deck showed why. At 1 MHz the core's vdd pin alone reaches out at 26.0 to 28.5 dB
+at code 16 (tt, ss_hot, ff_hot): the bit drivers' high rail sits on the on-NMOS gates of the
+tree, and the tree's PMOS wells sit on vdd, both coupled into the taps and dacin. trimsel's
+vdd reaches codes 0 and 31 at 30.1 to 33.9 dB, through its trim-bit inverters and the
+selector's wells on A_top's inverting input.
+
+- trimsel's inverters and selector wells now sit on a local supply, 800 kOhm and 5 pF
+  (2,500 um2 of MIM), a pole near 40 kHz. The block draws no static current, so the resistor
+  drops only leakage (70 mV at ff_hot). Its coupling at 1 MHz went from 30.1..33.9 dB to
+  60.3..60.7 dB. A trim write takes about 0.15 pC of gate charge, a 30 mV droop, and
+  trim_step still settles in 0.26 us at tt. A first sizing for 0.5 pC (10 pF) was twice the
+  area it needs.
+- The same for the core's vdd pin, at the top level, was tried three times and is not in the
+  design. The core cannot change here, and its one vdd pin feeds both the bit drivers and the
+  wells, so a code step's gate charge (2 to 2.3 pC full scale) comes from the filter's
+  capacitor, and its droop steps the wells and kicks rt and rb. 100 kOhm with 20 pF pushed
+  the rt kick to 7.3 mV and the rise at ff_hot from 14.1 to 25.0 ns; 200 kOhm dropped the
+  core's leakage (0.8 uA at ff_hot) by 156 mV; 100 kOhm with 40 pF (20,000 um2) reached
+  34.2 dB at 1 MHz at ss_hot in the whole circuit (with the cascode-compensated buffer of
+  the time), and 20 kOhm with 40 pF 34.1 dB, but both raised the rise hump at ff_hot, trim
+  15, to 2.76 and 2.66 mV, over the 2.5 mV row, where the same circuit without the filter
+  gave 1.47 mV. The filter also sags under fast code steps (0.37 V over the function bench's
+  count at tt). The 1 MHz row stays pending until the core's drivers and wells get their own
+  supplies, which the 6-bit core's redraw can give.
+
+### Bench faults met
+- The headroom post refused a mismatch sample at ss_cold whose code-0 output sat 17.8 mV
+  above its ideal level, more than the 1 LSB it allowed. The check was meant to refuse a
+  dead operating point, but at a fixed trim code a sample's untrimmed span and offsets move
+  code 0 by more than an LSB. It now asks for a span within 20 % of the trim's and for code
+  16 on the line through codes 0 and 31 within half an LSB, the test that the loop benches
+  apply to their cases, so a dead bias is still refused.
+- The headroom post first read the device table in another order than the deck writes it,
+  and failed on every sample with a header mismatch. The order now comes from one function
+  that the post and its tests share.
+- In the noise deck, `$k > 0` in the control language is an output redirection, not a
+  comparison, and a vector made after one operating point is gone once the next one makes
+  a new plot. The deck compares with `gt` and keeps its constants in the const plot
+  (.csparam).
+- noise_codes first set `.param trim=15` in its own deck, which came after the job's
+  header and won over its `--trim`: a run named trim 8 simulated trim 15. The deck has no
+  trim of its own now, and its cases record the trim they ran.
+- `make datasheet` at 347f5af stopped at its noise_codes run: `--corner tt,ss_hot` inside
+  make's `$(call)` is split at the comma, as the trim codes were before, so the run went to
+  tt with no trim code and ngspice stopped. The corners now sit in a variable
+  (NOISE_CODE_CORNERS). The noise_codes run and the curves of that datasheet were then made
+  by hand with the same commands (`python3 -m rigtap.job noise_codes --corner tt,ss_hot
+  --trim 0,15 -j 4 --out build/datasheet/noise_codes`, then `python3 -m rigtap.plots
+  build/datasheet doc`).
+- rigtap.job stopped on the power bench, which prints its figure from the deck and has no
+  post script. It now takes a deck's own figures when the bench has no post.
