@@ -3,18 +3,22 @@ Rigtap design review
 
 The design review found thirty-two faults in four rounds: R1 to R11 in the plan, R12 to R17
 in the first circuit as built, R18 to R30 in the signed 5-bit circuit and the plan past the
-specification, and R31 and R32 in the repairs as landed. The results come from two whole runs of one circuit and one set of
-benches. The schematic run is ``signoff sim signoff/rigtap.toml`` with every bench and
+specification, and R31 and R32 in the repairs as landed. The results up to R17 come from two
+whole runs of one circuit and one set of benches, and later results name their runs. The schematic run is ``signoff sim signoff/rigtap.toml`` with every bench and
 ``--schematic`` at commit 5a555ba (every block as its transistor schematic, the core without
 wire loads inside it). The extracted run is ``bash .ci/run`` on a clean clone at commit
 9fe668d, which adds only design notes: its ``signoff run signoff/rigtap.toml`` simulates the
 core as its extracted layout and the other blocks as schematics with wire estimates between
 blocks, and its ``signoff run signoff/rigtap_core.toml`` checks the core's DRC, LVS,
-extraction and core_settle. The first ended SIGNOFF OPEN, with only the rows of signoff/pending
-failing, and the second SIGNOFF PASS. Where both whole runs give a figure, it reads "schematic /
-extracted". Block-bench figures name their target (``make NAME_tb CORNER=c``, schematics with
-ideal 10 uA bias currents) and the commit they were run at. A finding marked open names the
-later step of the project that will answer it.
+extraction and core_settle. The first ended SIGNOFF OPEN, with only the rows of
+signoff/pending failing, and the second SIGNOFF PASS. Where both whole runs give a figure, it
+reads "schematic / extracted". The results of R18, R19, R21, R25, R27 to R29, R31 and R32
+describe the reference amplifier's second cut, and their figures come from ``bash .ci/run``
+on a clean clone at commit a2f0ff1 (extracted core), which ended SIGNOFF OPEN for the whole
+circuit and SIGNOFF PASS for the core, unless a run is named. Block-bench figures name their
+target (``make NAME_tb CORNER=c``, schematics with ideal 10 uA bias currents) and the commit
+they were run at. A finding marked open names the later step of the project that will answer
+it.
 
 .. list-table::
    :header-rows: 1
@@ -170,11 +174,11 @@ later step of the project that will answer it.
      - core_tb with the real buffer and wire estimates at ss_hot and ss_cold; core_step on
        the extracted core at every corner
      - Met after a failure: with the real buffer the fall first took 29 to 31 ns (``make
-       core_tb`` at commit dc6ea36 gives 29.2 and 30.0 ns). With the widened n gates
-       core_tb gives 15.0 ns at ss_cold and 15.8 ns at ss_hot (``make core_tb`` at commit
-       1dda17b) and core_step 10.3..19.0 ns (R25). The margin is thin, since dacin is pushed back
-       out of the 1 mV band by up to 0.87 mV at ss_hot and the crossed corner ss_hot_rclow
-       gives 18.2 ns (``make crossed`` at commit 1dda17b).
+       core_tb`` at commit dc6ea36 gives 29.2 and 30.0 ns). With the widened n gates core_tb
+       gives 15.0 ns at ss_cold and 15.8 ns at ss_hot (``make core_tb`` at commit 1dda17b) and
+       core_step 10.3..19.0 ns (R25). The margin is thin, since dacin is pushed back out of the
+       1 mV band by up to 0.87 mV at ss_hot and the crossed corner ss_hot_rclow gives 18.2 ns
+       (``make crossed`` at commit 1dda17b).
    * - R14
      - The tail keeps 110 mV at the 0.665 V floor at ss_cold with an ideal bias. With the
        real bias and V0 at 0.661 V, its VDS is about 117 mV against a VDsat of about 112 mV.
@@ -219,11 +223,19 @@ later step of the project that will answer it.
        ss_hot), so 10 mV of 1 MHz ripple gives 2.19 mV at out. The reference side gives
        -14.4 dB and the output buffer -31.3 dB.
      - serious
-     - Cascode (Ahuja) compensation in refamp and outbuf.
+     - Cascode (Ahuja) compensation in both reference amplifiers, with a damper on the second
+       stage's gate; trimsel's inverters and selector wells on a local RC supply (800 kOhm, 5
+       pF). The output buffer's cascode cut was built and set aside (R28).
      - psrr bench at every corner, codes 0, 16 and 31, trims 0 and 15; project rows of 40 dB
        at 100 kHz and 30 dB at 1 MHz
-     - Open. The reference amplifier's second cut brings the cascode compensation and the
-       psrr bench with its two rows.
+     - Met at 100 kHz, open at 1 MHz. CI at a2f0ff1: psrr_100khz 41.9..46.7 dB (row 40, before
+       32.2..37.0), psrr_1mhz 20.9..24.7 dB (row 30, before 13.0..16.2), printed 10 kHz
+       52.8..56.7 and 10 MHz 5.6..7.7 dB (the signed circuit's figures from ``python3 -m
+       rigtap.job psrr`` at fd3406b). The core's one vdd pin carries its drivers' rail onto the
+       tree's gates and its wells, 26..28 dB at 1 MHz by itself; a local core supply reached
+       34.2 dB at ss_hot but pushed the rise hump over its 2.5 mV row. psrr_1mhz stays in
+       signoff/pending with its three attempts (design notes, "The switches' supply coupling")
+       until the 6-bit core's redraw gives the drivers and wells their own supplies.
    * - R19
      - .noise at 1 MHz, ss_hot, trim 15 gives 53.5 nV/rtHz at code 0 and 51.6 at code 1
        against 50, of which A_ctr's pair is 20.0 + 19.3 at code 0.
@@ -231,8 +243,10 @@ later step of the project that will answer it.
      - Lower both refamps' input noise (R27).
      - noise bench at codes 0, 16 and 31 at every corner; rows of 50 nV/rtHz at codes 0 and
        31
-     - Open. The reference amplifier's second cut lowers the refamp noise and adds the noise
-       rows at codes 0, 16 and 31, each of 50 nV/rtHz.
+     - Met. CI at a2f0ff1: noise at code 0 35.2..45.5 nV/rtHz and at code 31 25.3..32.8 (rows
+       of 50 at every corner, worst of trims 0 and 15; before 39.7..53.5 and 28.5..41.9), code
+       16 19.2..27.4. The aim of 40 at code 0 is missed at tt and the hot corners and stands in
+       signoff/pending.
    * - R20
      - Every code carry overshoots by about 3 LSB: 15 -> 16 at trim 15 gives 41..49 mV and
        is within 5 mV after 24..39 ns. The bit drivers are equal while level 0 carries about
@@ -250,8 +264,11 @@ later step of the project that will answer it.
      - minor
      - State the largest port capacitance for which every row holds.
      - outbuf_loop and settle at that capacitance, recorded
-     - Open. The reference amplifier's second cut records the largest VCO port capacitance
-       found from outbuf_loop and settle runs.
+     - Met: the rows hold with a port of up to 0.7 pF, stated in the datasheet. At 0.7 pF the
+       fall hump at trim 15 is 2.09 mV at ff_hot and 1.22 mV at ff_cold (row 2.5 mV) and
+       outbuf_loop gives 72.1 and 74.7 deg; at 0.85 pF the fall hump is 3.09 mV, at 1 pF 4.23
+       mV, at 2 pF 14.1 mV (``python3 -m rigtap.job settle`` and ``outbuf_loop`` on scratch
+       copies of fce9eae with the port changed).
    * - R22
      - The fault outbuf sink 1:1 makes the buffer limit-cycle, so the model bench stops at its
        buffer bench and gives no figure. No circuit fault moves a figure of the model.
@@ -294,12 +311,12 @@ later step of the project that will answer it.
      - core_step with the real bias cell. The bias delivers its design current, or the
        blocks are sized for what it delivers.
      - core_step at every corner; the tail current printed by headroom
-     - Met for the bench, open for the current. core_step feeds the buffer from the real
-       bias cell and prints its tail current, 27.8 uA at ss_cold to 51.4 uA at ff_hot.
-       core_settle still holds, 10.3..19.0 ns against 20 (ss_cold worst, 15.5 ns with the
-       ideal bias). headroom prints the tail current at codes 0 and 16, 27.0..31.6 uA at
-       code 16 at ss_cold over ten samples (printed row outbuf_tail_code16). The current
-       itself is left to the reference amplifier's second cut.
+     - Met for the bench; the current stays what the cell gives. core_step feeds the buffer
+       from the real bias cell, and headroom prints the tail current (27.5..31.2 uA at code 16
+       at ss_cold over ten samples, CI at a2f0ff1). A cascode-compensated buffer cut showed
+       that more current makes core_settle worse, because the core alone is the slow part (25.4
+       ns at ss_hot with an ideal follower in place of the buffer), so the signed buffer keeps
+       the cell's current; core_settle 10.35..19.05 ns (CI at a2f0ff1, ss_cold 19.05).
    * - R26
      - rigtap.spice estimates the wires of dacin, rt, rb, ctr and out only, not the bias
        lines or vref.
@@ -318,8 +335,9 @@ later step of the project that will answer it.
      - Lower both refamps' noise (about 35 at code 0). The selector pole stays 10x above
        A_top's fu with its larger input capacitance, and the span loop is shown again.
      - noise at codes 0, 16 and 31; refbuf_loop
-     - Open. The reference amplifier's second cut answers it with the lower refamp noise and
-       the noise rows of 50 nV/rtHz at codes 0, 16 and 31.
+     - Met. Both refamps' pairs are 192/1.5 at 30 uA a side (four times the area, twice the
+       current). A second 2.4 pF speed-up capacitor beside trimsel's keeps the span loop at
+       54.3..59.4 deg (CI at a2f0ff1, row 45); code 0 35.2..45.5 nV/rtHz.
    * - R28
      - The output buffer alone gives -31 dB at 1 MHz, about -28 dB at the low end of its fu
        spread. 2.2 mV of 1 MHz ripple is 55..80 ps in the phase-step loop, where a step is
@@ -328,8 +346,13 @@ later step of the project that will answer it.
      - Cascode compensation in outbuf in the same step, with outbuf_pm, settling and the
        model's tau signed again together.
      - psrr; outbuf_loop; settle; model rows
-     - Open. The reference amplifier's second cut brings the cascode compensation in outbuf
-       and the psrr rows of 40 dB at 100 kHz and 30 dB at 1 MHz.
+     - Open, with the reason measured. A cascode-compensated buffer gave 53..58 dB at 1 MHz
+       alone (31 before), but moved core_settle in steps with its Miller capacitor and cascode
+       bias (over 20 ns at ss_hot in five of its trials, 20.2..23.2 ns), kept 12..24 mV on its
+       cascode at ss_cold and 37.8 dB at 100 kHz there, and gained only about 3 dB at 1 MHz in
+       the whole circuit, which the core's coupling sets (design notes, "Output buffer: a
+       cascode-compensated cut, set aside"). The buffer stays the signed one; outbuf_pm
+       73.7..83.7 deg and the model rows (CI at a2f0ff1) are unchanged in kind.
    * - R29
      - With minimum-size level-0 gates in 6-bit mode, the tree adds about 2.9 kOhm and fails
        core_settle (20 ns allows tau 2.76 ns). The kick grows only about 2 %, so the hump
@@ -338,9 +361,11 @@ later step of the project that will answer it.
      - Level 0 sized like level 1 (about +1.5 kOhm, core_settle about 17.5 ns), the hump cut
        through the rb reservoir and A_ctr's recovery, the hump printed in both modes.
      - core_step; settle in both modes
-     - Open. The 6-bit mode answers it with level 0 sized like level 1 and core_settle and
-       settle run in both modes, together with the hump halved in the reference amplifier's
-       second cut.
+     - Open for the 6-bit core. The hump half is met in 5-bit mode: settle_rise_hump and
+       settle_fall_hump 0.48..0.81 and 0.51..1.22 mV at every corner and trims 0 and 15 (CI at
+       a2f0ff1), against 1.32 and 2.24 before, within the printed 1.25 mV rows
+       settle_rise_hump_125 and settle_fall_hump_125. Level 0's size and the 6-bit humps come
+       with the 6-bit mode.
    * - R30
      - The only kind-analog lock is the core's, so the rows, DRC and LVS of the drawn leaves
        and top would run nowhere.
@@ -361,10 +386,12 @@ later step of the project that will answer it.
        down.
      - core_step at every corner after the reference amplifier's second cut and again with
        the 6-bit core; bias_tb and headroom print the tail current
-     - Open. The reference amplifier's second cut answers it by the buffer's tail current
-       from the real bias cell, with core_step run at every corner; the 6-bit mode runs
-       core_step again on the 6-bit core. Until then core_settle stays 19.05 ns at ss_cold
-       (``bash .ci/run`` at commit f43353a, extracted core).
+     - Open for the 6-bit core. core_settle is 10.35..19.05 ns (CI at a2f0ff1; ss_cold 19.05).
+       The core alone, with an ideal follower of 1 fF input in place of the buffer, needs 25.4
+       ns at ss_hot and 22.95 ns at ss_cold: the row holds because the buffer gives back part
+       of the charge it took from dacin 12 to 20 ns after the step, and more buffer current
+       made it worse (design notes). The margin for the 6-bit tree has to come from the tree's
+       path.
    * - R32
      - CI's CPU grows past its aim with the 6-bit mode: a clean-clone CI took about 21,000
        core-seconds (span 6700, linearity 6100, core_step 2100, settle 1600), every
@@ -384,4 +411,11 @@ later step of the project that will answer it.
        corner was dropped. The span figures are the same digit for digit, and every other
        figure stays within a tenth of its margin (design notes, "CI's CPU"). The 6-bit
        mode's longer runs are still to come on top.
+       Reopened by the reference amplifier's second cut: ``bash .ci/run`` on a clean clone at
+       commit a2f0ff1 took 3209 s and 21,183 core-seconds (linearity 9510, span 6296, faults
+       1306), because every whole-circuit DC point now costs about 1.7 times as much. linearity
+       at tt, trim 0, alone took 77.6 s, 45.9 s with the signed refamp and refbuf and 64.4 s
+       with the signed trimsel: the megaohm filters on the amplifiers' sink gates and trimsel's
+       local supply slow the solver's gmin stepping. The cut of the DC points goes with the
+       benches' rework for two modes.
 

@@ -650,15 +650,17 @@ Two new benches and new project rows in signoff/rigtap.toml now print them:
   closed circuit of bench/loops.spice, and prints the worst rejection at 10 kHz, 100 kHz,
   1 MHz and 10 MHz. Rows: 40 dB or more at 100 kHz and 30 dB or more at 1 MHz at every
   corner; the other two are printed.
-- noise also reads codes 0 and 31 at trims 0 and 15 after the locked code-16 point (whose
-  figure is unchanged: 25.8888 nV/rtHz at tt before and after), and prints the worse trim
-  of each code. Rows: 50 nV/rtHz at every corner, and printed aims of 40.
+- noise also reads codes 0 and 31 at trims 0 and 15 after the locked code-16 point, and
+  prints the worse trim of each code. Rows: 50 nV/rtHz at every corner, and printed aims of 40.
 - settle's humps get printed rows of 1.25 mV, half the 6-bit mode's 2.5 mV band.
-- headroom adds a code-31 slot and prints the least saturated pair, cascode and tail of the
-  buffer and of both reference amplifiers at codes 0 and 31 (trim 15, ss_cold, ten
-  mismatch samples), each a row of 0 mV or more.
+- headroom adds a code-31 slot and prints the least saturated of the buffer's pair and of
+  both reference amplifiers' tails, pairs and cascodes at codes 0 and 31, the ends of the
+  buffer's input range (trim 15, ss_cold, ten mismatch samples), each a row of 0 mV or
+  more.
 
-The signed circuit on these benches (`python3 -m rigtap.job psrr noise --corner
+The figure of the locked code-16 row is unchanged by the new reads: 25.8888 nV/rtHz at tt
+before and after, on the same circuit. The signed circuit on these benches (`python3 -m
+rigtap.job psrr noise --corner
 tt,ss_cold,ss_hot,ff_cold,ff_hot` at commit fd3406b, extracted core, nominal devices):
 
 | corner | psrr 10 kHz | 100 kHz | 1 MHz | 10 MHz (dB) | noise code 16 | code 0 | code 31 (nV/rtHz) |
@@ -799,6 +801,61 @@ selector's wells on A_top's inverting input.
   gave 1.47 mV. The filter also sags under fast code steps (0.37 V over the function bench's
   count at tt). The 1 MHz row stays pending until the core's drivers and wells get their own
   supplies, which the 6-bit core's redraw can give.
+
+### The VCO port (R21)
+The fall hump grows quickly with the VCO port's capacitance, because the buffer's own
+undershoot after the fall grows with its load. At trim 15, scratch copies of commit fce9eae
+with the port changed (`python3 -m rigtap.job settle` and `outbuf_loop`) gave:
+
+| port | fall hump ff_hot | fall hump ff_cold | outbuf_loop ff_hot / ff_cold |
+|---|---|---|---|
+| 0.5 pF (the benches) | 1.14 mV | 1.22 mV | 73.7 / 76.3 deg |
+| 0.7 pF | 2.09 mV | 1.22 mV | 72.1 / 74.7 deg |
+| 0.85 pF | 3.09 mV | 1.86 mV | - |
+| 1 pF | 4.23 mV | - | 70.0 deg (ff_hot) |
+| 1.5 pF | 8.81 mV | - | 66.7 deg (ff_hot) |
+| 2 pF | 14.1 mV | - | 63.9 deg (ff_hot) |
+
+Every row holds up to 0.7 pF, and the datasheet states that. The rise hump and the settling
+times barely move up to 1 pF.
+
+### The second cut as signed
+`bash .ci/run` on a clean clone at commit a2f0ff1 (extracted core) ended SIGNOFF OPEN for
+the whole circuit, with only the pending rows failing, and SIGNOFF PASS for the core. Against
+the signed circuit:
+
+| figure | signed circuit | second cut |
+|---|---|---|
+| supply rejection at 100 kHz (dB, worst) | 32.2..37.0 | 41.9..46.7 |
+| supply rejection at 1 MHz (dB, worst) | 13.0..16.2 | 20.9..24.7 |
+| noise at 1 MHz, code 0 (nV/rtHz) | 39.7..53.5 | 35.2..45.5 |
+| noise at 1 MHz, code 31 (nV/rtHz) | 28.5..41.9 | 25.3..32.8 |
+| noise at 1 MHz, code 16 (nV/rtHz) | 21.7..31.3 | 19.2..27.4 |
+| rise hump / fall hump (mV) | 0.71..1.32 / 0.89..2.24 | 0.48..0.81 / 0.51..1.22 |
+| span loop / centre loop margin (deg) | 80.6..93.8 / 95.7..102 | 54.3..59.4 / 60.4..64.0 |
+| settle rise / fall (ns) | 13.0..30.1 / 15.5..40.5 | 12.8..30.3 / 15.5..41.0 |
+| trim write settling (us) | 0.32..0.58 | 0.53..1.02 |
+| power at tt (mW) | 0.831 | 1.009 |
+| core_settle (ns) | 10.35..19.05 | 10.35..19.05 |
+
+The signed circuit's figures come from the CI runs at 9fe668d and 509046e and from
+`python3 -m rigtap.job psrr noise` at fd3406b for the benches that it did not have. The span
+loop keeps less margin than before, because the damper and the larger pair slow A_top, but
+stays over the 45 degree row at every corner, trim and code. The output buffer and the core
+are the signed ones, so outbuf_pm and core_settle are unchanged.
+
+### CI's CPU after the second cut
+The same CI took 3209 s and 21,183 core-seconds (`cpu-by-bench` on its run folders), against
+1761 s and about 11,600 at 509046e: linearity 9510 (4546), span 6296 (3091), faults 1306
+(1164), model 821 (687), trim_step 660 (445), function 479 (331), refbuf_loop 446 (215),
+core_step 339 (378), settle 290 (268), headroom 271 (131), outbuf_loop 240 (118), startup
+199 (149), noise 146 (28), psrr 144 (new), power 34 (25). The DC benches doubled. One
+linearity run at tt, trim 0, alone took 77.6 s, 45.9 s with the signed refamp and refbuf
+and 64.4 s with the signed trimsel (`signoff sim` on copies of 476762e): the 0.5 MOhm
+filters on the amplifiers' sink gates and trimsel's 800 kOhm local supply make every
+cold-start gmin stepping longer. No solver option was tried on it here; the cut of the DC
+points goes with the benches' rework for two modes, and CI is over its 30-minute aim until
+then.
 
 ### Bench faults met
 - The headroom post refused a mismatch sample at ss_cold whose code-0 output sat 17.8 mV

@@ -1,4 +1,4 @@
-# Values before and after the CPU cut
+# Values of the whole runs
 
 Each file is the `spec/values.csv` that signoff writes, one row a figure of a run: the row,
 the corner with its trim code or mismatch sample, the value, its unit and signoff's label of
@@ -13,4 +13,8 @@ is its extracted layout and the other blocks are schematics.
   `signoff run signoff/rigtap.toml` and `signoff run signoff/rigtap_core.toml`. The same
   at commit 509046e gave the same file, byte for byte.
 
-The design notes ("CI's CPU") give the largest move of each row between the two.
+- values-a2f0ff1.csv: `bash .ci/run` on a clean clone at commit a2f0ff1, the reference
+  amplifier's second cut, joined the same way.
+
+The design notes ("CI's CPU") give the largest move of each row between the first two, and
+"The second cut as signed" compares the last with them.
