@@ -786,8 +786,9 @@ selector's wells on A_top's inverting input.
 - trimsel's inverters and selector wells now sit on a local supply, 800 kOhm and 5 pF
   (2,500 um2 of MIM), a pole near 40 kHz. The block draws no static current, so the resistor
   drops only leakage (70 mV at ff_hot). Its coupling at 1 MHz went from 30.1..33.9 dB to
-  60.3..60.7 dB. A trim write takes about 0.15 pC of gate charge, a 30 mV droop, and
-  trim_step still settles in 0.26 us at tt. A first sizing for 0.5 pC (10 pF) was twice the
+  60.3..60.7 dB. A trim write takes about 0.15 pC of gate charge, a 30 mV droop. With the second cut
+  the worst trim write settles in 0.53 to 1.02 us (CI at a2f0ff1; 0.32 to 0.58 us before),
+  within the 2 us that the tester waits. A first sizing for 0.5 pC (10 pF) was twice the
   area it needs.
 - The same for the core's vdd pin, at the top level, was tried three times and is not in the
   design. The core cannot change here, and its one vdd pin feeds both the bit drivers and the
