@@ -641,3 +641,35 @@ def test_noise_without_an_end_code_run_fails(tmp_path):
         (tmp_path / f"noise_{name}.raw").write_text(RAW)
     with pytest.raises(SpiceOutputError):
         post.noise_figures(tmp_path)
+
+
+# noise at every code (the datasheet's record run)
+
+def write_noise_codes(folder, densest):
+    lines = []
+    for code in range(transfer.CODES):
+        case = f"code{code}"
+        lines.append(case_line(case, 15, code))
+        (folder / f"noise_{case}.raw").write_text(scaled_raw(2.0 if code == densest else 1.0))
+    (folder / "cases.txt").write_text("\n" + "".join(lines))
+
+
+@pytest.mark.parametrize("densest", [0, 31])
+def test_noise_codes_name_the_noisiest_code(tmp_path, densest):
+    write_noise_codes(tmp_path, densest)
+    figures = post.noise_codes_figures(tmp_path)
+    assert figures["vn_1mhz_worst_nv"] == pytest.approx(10.0)
+    assert figures["vn_1mhz_worst_code"] == densest
+    assert figures["vn_1mhz_code16_nv"] == pytest.approx(5.0)
+
+
+def test_noise_codes_with_a_code_missing_or_off_its_level_fail(tmp_path):
+    write_noise_codes(tmp_path, 0)
+    (tmp_path / "noise_code7.raw").unlink()
+    with pytest.raises(SpiceOutputError):
+        post.noise_codes_figures(tmp_path)
+    write_noise_codes(tmp_path, 0)
+    text = (tmp_path / "cases.txt").read_text().replace(case_line("code7", 15, 7), case_line("code7", 15, 7, out_error=0.011))
+    (tmp_path / "cases.txt").write_text(text)
+    with pytest.raises(ValueError):
+        post.noise_codes_figures(tmp_path)

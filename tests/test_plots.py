@@ -145,3 +145,13 @@ def test_psrr_curve_with_a_case_missing_raises(tmp_path):
     folder = psrr_folder(tmp_path, {case: 60 for case in ALL_CASES[:-1]})
     with pytest.raises(SpiceOutputError):
         plots.read_psrr(folder)
+
+
+def test_noise_against_code_reads_every_code(tmp_path):
+    from test_measure import write_noise_codes
+    write_noise_codes(tmp_path, 5)
+    density = plots.read_noise_codes(tmp_path)
+    assert density.size == 32 and density.argmax() == 5
+    (tmp_path / "cases.txt").write_text("\n")
+    with pytest.raises(SpiceOutputError):
+        plots.read_noise_codes(tmp_path)
