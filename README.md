@@ -42,7 +42,8 @@ together with the die's own K'vco/Kvco. A full-scale code step dumps the tap tre
 on the string. We keep it from moving rb by letting A_ctr sense, above about 60 kHz, a
 capacitive copy of the string (31/64 of rt and 33/64 of rb, the centre tap's own share)
 instead of the centre tap itself, so that the tree's charge stays outside the fast loop
-while a trim write or power-up still settles inside it (see the design notes).
+while a trim write or power-up still settles inside it (design notes, "Full-scale fall took
+78 ns at typical" and "Trim writes settled through the slow sense path (R12)").
 
 Both reference amplifiers are two-stage with cascode (Ahuja) compensation: the Miller
 current returns through a common-gate device into the input pair's drain, so that above the
@@ -143,7 +144,7 @@ printed row, is missed at tt and the hot corners and is listed there too. Its fo
 faults are caught: the bias start-up device left out (startup), the MSB bit driver's
 outputs crossed (function_tt), the output buffer's sink mirror written 1:1 (function_tt)
 and the same mirror at a quarter of its ratio (settle_fall_hump), the last one with the
-model bench still running, so that it moves the model's figures (design notes). The
+model bench still running, so that it moves the model's figures (design notes, "Model"). The
 datasheet gives the same figures as min, typical and max.
 
 ### Drawn core
@@ -160,9 +161,10 @@ cell feeds; at most 20 ns):
 | core_settle (ns, extracted) | 14.2 | 19.1 | 16.3 | 11.8 | 10.3 |
 
 and the planted fault (two adjacent string taps swapped in the layout script) caught by LVS.
-dacin carries about 118.1 fF against the plan's 120 fF budget, buffer input included (the
-design notes say how each part was found); its extracted wiring is 15.2 fF and the whole
-core's 1181 fF, as `make extract` prints them. The top level is not drawn.
+dacin carries about 118.1 fF against the plan's 120 fF budget, buffer input included (design
+notes, "core_settle failed with the real buffer on dacin (R13)", give each part); its
+extracted wiring is 15.2 fF and the whole core's 1181 fF, as `make extract` prints them.
+The top level is not drawn.
 
 ![the drawn core](doc/layout.png)
 
@@ -207,7 +209,7 @@ side by side (the core's on one core, the whole circuit's on the others) and pri
 21,200 core-seconds, over the 30 minutes that CI aims at. The second cut of the reference
 amplifiers made every whole-circuit DC point about 1.7 times as costly (linearity 9510 and
 span 6296 core-seconds, against 4546 and 3091 at 509046e, where CI took 1761 s). The design
-notes give the CPU of each bench ("CI's CPU" and "CI's CPU after the second cut").
+notes give the CPU of each bench ("CI's CPU", with "CI took 3209 s after the second cut").
 
 ## Tools
 
@@ -243,4 +245,4 @@ PyPI's klayout otherwise).
 | rigtap/ | measurement code: settling, DNL and INL, loop gain, noise, supply rejection, headroom, the trim picker and the tester's trim tool (trim.py), the span, trim_step and model command benches (model.py, with its fits in modelfit.py), the runs of the main job and the datasheet outside the sign-off (job.py), the crossed corners' models, the finger merging of the extracted core (fingers.py), its wiring capacitance (wiring.py), the results table (table.py) and the datasheet's curves (plots.py) |
 | tests/ | tests of that code; tests/cases/ holds the trim cases and the trim tool's readings files, tests/faults/ the planted faults' patches |
 | signoff/ | rigtap.toml (whole circuit) and rigtap_core.toml (drawn core), their locked limits and the pending list |
-| doc/ | the datasheet and its curves (made by `make datasheet`), design notes (failures, fixes, on-resistance sweeps, crossed corners), the design review table (design_review.rst) and the layout picture |
+| doc/ | the datasheet and its curves (made by `make datasheet`), design notes (each failure with its cause and fix, by block; on-resistance sweeps, CI's CPU, crossed corners), the design review table (design_review.rst) and the layout picture |

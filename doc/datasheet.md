@@ -158,7 +158,7 @@ The curves are drawn by `make datasheet` from `python3 -m rigtap.job` runs with 
 devices and the core extracted; each names its run and commit in its footer (347f5af, whose
 circuit is the table's). That make run stopped at the noise-against-code run, whose corners
 make split at a comma; that run and the drawing were repeated by hand with the same
-commands (design notes, "Bench faults met").
+commands (design notes, "make datasheet split its noise_codes corners at a comma").
 
 ![full-scale steps at every corner](steps.png)
 
@@ -207,15 +207,17 @@ lies under half an LSB at every trim. Half an LSB is S/62, 5.32 mV at trim 0 and
 trim 15. From the model bench of `signoff run signoff/rigtap.toml` in the CI run at commit
 a2f0ff1, the core extracted:
 
-| corner | voff (mV) | s0 (mV) | s0 + 15 ds (mV) | tau (ns) | sr_rise (V/us) | sr_fall (V/us) | tdel (ns) | rise: transistors / model (ns) | fall: transistors / model (ns) | worst of 992 transitions (model) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.26 | 329.6 | 469.2 | 2.74 | 29.1 | 21.0 | 0.71 | 21.9 / 21.7 | 28.5 / 27.0 | 27.0 ns, 31 -> 0 |
-| ss_cold | -0.23 | 329.3 | 469.5 | 4.12 | 20.2 | 14.5 | 1.48 | 30.3 / 32.1 | 41.0 / 40.0 | 40.0 ns, 31 -> 0 |
-| ss_hot | 0.00 | 330.0 | 467.0 | 3.99 | 25.3 | 19.1 | 1.21 | 27.2 / 27.7 | 33.7 / 32.5 | 32.6 ns, 31 -> 0 |
-| ff_cold | 0.48 | 329.2 | 471.6 | 1.83 | 35.1 | 24.3 | 0.50 | 17.2 / 16.8 | 23.8 / 22.0 | 22.1 ns, 31 -> 0 |
-| ff_hot | 0.91 | 329.8 | 468.9 | 1.62 | 43.1 | 30.3 | 0.55 | 15.4 / 14.1 | 20.1 / 18.1 | 18.1 ns, 31 -> 0 |
+| corner | voff (mV) | s0 (mV) | s0 + 15 ds (mV) | tau (ns) | sr_rise (V/us) | sr_fall (V/us) | tdel (ns) | rise: transistors / model (ns) | fall: transistors / model (ns) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.26 | 329.6 | 469.2 | 2.74 | 29.1 | 21.0 | 0.71 | 21.9 / 21.7 | 28.5 / 27.0 |
+| ss_cold | -0.23 | 329.3 | 469.5 | 4.12 | 20.2 | 14.5 | 1.48 | 30.3 / 32.1 | 41.0 / 40.0 |
+| ss_hot | 0.00 | 330.0 | 467.0 | 3.99 | 25.3 | 19.1 | 1.21 | 27.2 / 27.7 | 33.7 / 32.5 |
+| ff_cold | 0.48 | 329.2 | 471.6 | 1.83 | 35.1 | 24.3 | 0.50 | 17.2 / 16.8 | 23.8 / 22.0 |
+| ff_hot | 0.91 | 329.8 | 468.9 | 1.62 | 43.1 | 30.3 | 0.55 | 15.4 / 14.1 | 20.1 / 18.1 |
 
-The full-scale fall is the slowest of all 992 code transitions at every corner.
+The full-scale fall, 31 -> 0, is the slowest of the model's 992 code transitions at every
+corner; its settling time is the row model_worst, in Characteristics above and by corner
+in the README's Results.
 
 ## Layout
 
@@ -238,7 +240,8 @@ signoff/rigtap_core.toml` (the CI run at commit a2f0ff1).
 - Not characterised: the vref input's current and impedance, code-change glitch energy,
   temperatures outside -20..85 C, ESD and latch-up (no pads in the macro).
 - dacin's total capacitance is about 118.1 fF at tt against the plan's 120 fF, from separate
-  runs; no bench prints it (the design notes say why).
+  runs; no bench prints it (design notes, "dacin's total capacitance has no bench of its
+  own").
 - The model covers levels, offset, the trim, the code delay, the slew limits and one pole.
   It leaves out the reference's recovery from the tree's kick and the output buffer's
   first wrong-way kick on a fall, so it settles up to about 10 % faster than the
