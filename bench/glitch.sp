@@ -1,5 +1,8 @@
 * Rigtap code-carry glitch: 15 <-> 16 and 7 <-> 8 at trim {trim}, every bit on one edge, then the lower bits 0.5 ns late
 .param vstart={vdd} tramp=1n first=0.1u slot=300n late=0.5n
+* 300 ns slots: the reference's hump after a carry peaks at 0.2..0.35 mV near 150 ns, and out
+* is within 0.1 mV of its final level at the slot's end; 500 ns slots moved the tt figures by
+* at most 0.07 mV (peak), 8.3 mV ns (impulse) and 0.3 ns (settling)
 .param t1={first} t2={first+slot} t3={first+2*slot} t4={first+3*slot} t5={first+4*slot}
 .param t6={first+5*slot} t7={first+6*slot} t8={first+7*slot} t9={first+8*slot}
 .csparam trim={trim}
@@ -43,6 +46,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(out)
+* largest step 0.5 ns: at ff_hot, 0.25 ns moved the peaks by at most 0.56 mV (c8_edge, 31.3 mV),
+* the impulses by at most 6.6 mV ns and the settling times by at most 0.5 ns
 tran 0.2n $&tend 0 0.5n
 wrdata glitch.dat v(out)
 echo "up16_edge $&up16_edge" > glitch.edges
