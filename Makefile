@@ -83,7 +83,8 @@ layout-picture: layout
 # shared machine: make datasheet DATASHEET_JOBS=2
 DATASHEET := build/datasheet
 DATASHEET_JOBS ?= 4
-DATASHEET_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+# the locked limits file's corners (rigtap.models reads them)
+DATASHEET_CORNERS := $(shell $(PYTHON) -c "from rigtap.models import CORNERS; print(','.join(CORNERS))")
 DATASHEET_TRIMS := 0,15
 NOISE_CODE_CORNERS := tt,ss_hot
 datasheet_run = $(PYTHON) -m rigtap.job $(2) -j $(DATASHEET_JOBS) --out $(DATASHEET)/$(1) | tee $(DATASHEET)/$(1).txt

@@ -6,11 +6,11 @@
 .include bench/dut.spice
 
 * binary count: bit i toggles every 2^i slots, 200 ps edges
-Vc0 c0_src 0 PULSE(0 {vdd} {first+1*slot} 200p 200p {1*slot-200p} {2*slot})
-Vc1 c1_src 0 PULSE(0 {vdd} {first+2*slot} 200p 200p {2*slot-200p} {4*slot})
-Vc2 c2_src 0 PULSE(0 {vdd} {first+4*slot} 200p 200p {4*slot-200p} {8*slot})
-Vc3 c3_src 0 PULSE(0 {vdd} {first+8*slot} 200p 200p {8*slot-200p} {16*slot})
-Vc4 c4_src 0 PULSE(0 {vdd} {first+16*slot} 200p 200p {16*slot-200p} {32*slot})
+Vc0 c0_src 0 PULSE(0 {vdd} {first+1*slot} {edge} {edge} {1*slot-edge} {2*slot})
+Vc1 c1_src 0 PULSE(0 {vdd} {first+2*slot} {edge} {edge} {2*slot-edge} {4*slot})
+Vc2 c2_src 0 PULSE(0 {vdd} {first+4*slot} {edge} {edge} {4*slot-edge} {8*slot})
+Vc3 c3_src 0 PULSE(0 {vdd} {first+8*slot} {edge} {edge} {8*slot-edge} {16*slot})
+Vc4 c4_src 0 PULSE(0 {vdd} {first+16*slot} {edge} {edge} {16*slot-edge} {32*slot})
 
 .control
 set num_threads=1

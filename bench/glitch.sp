@@ -8,38 +8,38 @@
 .csparam trim={trim}
 .csparam slot={slot}
 * time zero of each case: the middle of its first bit edge
-.csparam up16_edge={t1+100p}
-.csparam down16_edge={t2+100p}
-.csparam up16_late={t3+100p}
-.csparam down16_late={t4+100p}
-.csparam up8_edge={t6+100p}
-.csparam down8_edge={t7+100p}
-.csparam up8_late={t8+100p}
-.csparam down8_late={t9+100p}
+.csparam up16_edge={t1+edge/2}
+.csparam down16_edge={t2+edge/2}
+.csparam up16_late={t3+edge/2}
+.csparam down16_late={t4+edge/2}
+.csparam up8_edge={t6+edge/2}
+.csparam down8_edge={t7+edge/2}
+.csparam up8_late={t8+edge/2}
+.csparam down8_late={t9+edge/2}
 .csparam tend={t9+slot}
 .include bench/dut.spice
 
 * one code a slot from code 15: 16 15 16 15 7 8 7 8 7, 200 ps edges. The carry's bit moves
 * at t1..t9; its lower bits move with it at t1, t2, t6, t7 and 0.5 ns later at t3, t4, t8, t9.
 * t5 (15 -> 7) moves bit 3 alone, to reach the second carry.
-Vc0 c0_src 0 PWL(0 {vdd} {t1} {vdd} {t1+200p} 0 {t2} 0 {t2+200p} {vdd}
-+ {t3+late} {vdd} {t3+late+200p} 0 {t4+late} 0 {t4+late+200p} {vdd}
-+ {t6} {vdd} {t6+200p} 0 {t7} 0 {t7+200p} {vdd}
-+ {t8+late} {vdd} {t8+late+200p} 0 {t9+late} 0 {t9+late+200p} {vdd})
-Vc1 c1_src 0 PWL(0 {vdd} {t1} {vdd} {t1+200p} 0 {t2} 0 {t2+200p} {vdd}
-+ {t3+late} {vdd} {t3+late+200p} 0 {t4+late} 0 {t4+late+200p} {vdd}
-+ {t6} {vdd} {t6+200p} 0 {t7} 0 {t7+200p} {vdd}
-+ {t8+late} {vdd} {t8+late+200p} 0 {t9+late} 0 {t9+late+200p} {vdd})
-Vc2 c2_src 0 PWL(0 {vdd} {t1} {vdd} {t1+200p} 0 {t2} 0 {t2+200p} {vdd}
-+ {t3+late} {vdd} {t3+late+200p} 0 {t4+late} 0 {t4+late+200p} {vdd}
-+ {t6} {vdd} {t6+200p} 0 {t7} 0 {t7+200p} {vdd}
-+ {t8+late} {vdd} {t8+late+200p} 0 {t9+late} 0 {t9+late+200p} {vdd})
-Vc3 c3_src 0 PWL(0 {vdd} {t1} {vdd} {t1+200p} 0 {t2} 0 {t2+200p} {vdd}
-+ {t3+late} {vdd} {t3+late+200p} 0 {t4+late} 0 {t4+late+200p} {vdd}
-+ {t5} {vdd} {t5+200p} 0 {t6} 0 {t6+200p} {vdd} {t7} {vdd} {t7+200p} 0
-+ {t8} 0 {t8+200p} {vdd} {t9} {vdd} {t9+200p} 0)
-Vc4 c4_src 0 PWL(0 0 {t1} 0 {t1+200p} {vdd} {t2} {vdd} {t2+200p} 0
-+ {t3} 0 {t3+200p} {vdd} {t4} {vdd} {t4+200p} 0)
+Vc0 c0_src 0 PWL(0 {vdd} {t1} {vdd} {t1+edge} 0 {t2} 0 {t2+edge} {vdd}
++ {t3+late} {vdd} {t3+late+edge} 0 {t4+late} 0 {t4+late+edge} {vdd}
++ {t6} {vdd} {t6+edge} 0 {t7} 0 {t7+edge} {vdd}
++ {t8+late} {vdd} {t8+late+edge} 0 {t9+late} 0 {t9+late+edge} {vdd})
+Vc1 c1_src 0 PWL(0 {vdd} {t1} {vdd} {t1+edge} 0 {t2} 0 {t2+edge} {vdd}
++ {t3+late} {vdd} {t3+late+edge} 0 {t4+late} 0 {t4+late+edge} {vdd}
++ {t6} {vdd} {t6+edge} 0 {t7} 0 {t7+edge} {vdd}
++ {t8+late} {vdd} {t8+late+edge} 0 {t9+late} 0 {t9+late+edge} {vdd})
+Vc2 c2_src 0 PWL(0 {vdd} {t1} {vdd} {t1+edge} 0 {t2} 0 {t2+edge} {vdd}
++ {t3+late} {vdd} {t3+late+edge} 0 {t4+late} 0 {t4+late+edge} {vdd}
++ {t6} {vdd} {t6+edge} 0 {t7} 0 {t7+edge} {vdd}
++ {t8+late} {vdd} {t8+late+edge} 0 {t9+late} 0 {t9+late+edge} {vdd})
+Vc3 c3_src 0 PWL(0 {vdd} {t1} {vdd} {t1+edge} 0 {t2} 0 {t2+edge} {vdd}
++ {t3+late} {vdd} {t3+late+edge} 0 {t4+late} 0 {t4+late+edge} {vdd}
++ {t5} {vdd} {t5+edge} 0 {t6} 0 {t6+edge} {vdd} {t7} {vdd} {t7+edge} 0
++ {t8} 0 {t8+edge} {vdd} {t9} {vdd} {t9+edge} 0)
+Vc4 c4_src 0 PWL(0 0 {t1} 0 {t1+edge} {vdd} {t2} {vdd} {t2+edge} 0
++ {t3} 0 {t3+edge} {vdd} {t4} {vdd} {t4+edge} 0)
 
 .control
 set num_threads=1

@@ -7,11 +7,11 @@
 .include bench/dut.spice
 
 * code 0 for one slot, then code 16, then code 31
-Vc0 c0_src 0 PWL(0 0 {2*tslot} 0 {2*tslot+200p} {vdd})
-Vc1 c1_src 0 PWL(0 0 {2*tslot} 0 {2*tslot+200p} {vdd})
-Vc2 c2_src 0 PWL(0 0 {2*tslot} 0 {2*tslot+200p} {vdd})
-Vc3 c3_src 0 PWL(0 0 {2*tslot} 0 {2*tslot+200p} {vdd})
-Vc4 c4_src 0 PWL(0 0 {tslot} 0 {tslot+200p} {vdd})
+Vc0 c0_src 0 PWL(0 0 {2*tslot} 0 {2*tslot+edge} {vdd})
+Vc1 c1_src 0 PWL(0 0 {2*tslot} 0 {2*tslot+edge} {vdd})
+Vc2 c2_src 0 PWL(0 0 {2*tslot} 0 {2*tslot+edge} {vdd})
+Vc3 c3_src 0 PWL(0 0 {2*tslot} 0 {2*tslot+edge} {vdd})
+Vc4 c4_src 0 PWL(0 0 {tslot} 0 {tslot+edge} {vdd})
 
 .control
 set num_threads=1

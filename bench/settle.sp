@@ -6,14 +6,16 @@
 .include bench/dut.spice
 
 * all code bits rise at trise and fall at tfall, 200 ps edges
-Vc0 c0_src 0 PWL(0 0 {trise} 0 {trise+200p} {vdd} {tfall} {vdd} {tfall+200p} 0)
-Vc1 c1_src 0 PWL(0 0 {trise} 0 {trise+200p} {vdd} {tfall} {vdd} {tfall+200p} 0)
-Vc2 c2_src 0 PWL(0 0 {trise} 0 {trise+200p} {vdd} {tfall} {vdd} {tfall+200p} 0)
-Vc3 c3_src 0 PWL(0 0 {trise} 0 {trise+200p} {vdd} {tfall} {vdd} {tfall+200p} 0)
-Vc4 c4_src 0 PWL(0 0 {trise} 0 {trise+200p} {vdd} {tfall} {vdd} {tfall+200p} 0)
+Vc0 c0_src 0 PWL(0 0 {trise} 0 {trise+edge} {vdd} {tfall} {vdd} {tfall+edge} 0)
+Vc1 c1_src 0 PWL(0 0 {trise} 0 {trise+edge} {vdd} {tfall} {vdd} {tfall+edge} 0)
+Vc2 c2_src 0 PWL(0 0 {trise} 0 {trise+edge} {vdd} {tfall} {vdd} {tfall+edge} 0)
+Vc3 c3_src 0 PWL(0 0 {trise} 0 {trise+edge} {vdd} {tfall} {vdd} {tfall+edge} 0)
+Vc4 c4_src 0 PWL(0 0 {trise} 0 {trise+edge} {vdd} {tfall} {vdd} {tfall+edge} 0)
 
 .control
 set num_threads=1
+* files go beside the run deck, also where rigtap.model runs this deck from the project's root
+cd $inputdir
 set wr_singlescale
 set wr_vecnames
 save v(out) v(xdut.rt) v(xdut.rb)

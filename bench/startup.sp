@@ -5,12 +5,12 @@
 .csparam settle={settle}
 .include bench/dut.spice
 
-* code pins all low or all high, rising with the supply
-Vc0 c0_src 0 PWL(0 0 {tramp} {vdd*code/31})
-Vc1 c1_src 0 PWL(0 0 {tramp} {vdd*code/31})
-Vc2 c2_src 0 PWL(0 0 {tramp} {vdd*code/31})
-Vc3 c3_src 0 PWL(0 0 {tramp} {vdd*code/31})
-Vc4 c4_src 0 PWL(0 0 {tramp} {vdd*code/31})
+* code pins at the code (0 or 31), rising with the supply
+Vc0 c0_src 0 PWL(0 0 {tramp} {vdd*bit(code,1)})
+Vc1 c1_src 0 PWL(0 0 {tramp} {vdd*bit(code,2)})
+Vc2 c2_src 0 PWL(0 0 {tramp} {vdd*bit(code,4)})
+Vc3 c3_src 0 PWL(0 0 {tramp} {vdd*bit(code,8)})
+Vc4 c4_src 0 PWL(0 0 {tramp} {vdd*bit(code,16)})
 
 .control
 set num_threads=1

@@ -112,7 +112,7 @@ it.
      - serious
      - LVT transmission gates sized from an on-resistance sweep, with the selector pole 10x
        or more above A_top's unity-gain frequency.
-     - refbuf_ron_tb at ss_cold; refbuf_loop (top) with the selector in the loop
+     - trimsel_ron_tb (named refbuf_ron_tb until the block benches were named for their blocks) at ss_cold; refbuf_loop (top) with the selector in the loop
      - Met: one gate is 2.05..8.16 kOhm over 0.6..1.2 V (``make refbuf_ron_tb
        CORNER=ss_cold`` at commit 1dda17b). The span loop keeps 80.7..93.8 / 80.6..93.8 deg
        over trims 0 and 15 and codes 0, 16 and 31.
@@ -122,7 +122,7 @@ it.
      - serious
      - LVT gates, with the tree path at 10 kOhm or less at every tap over 0.6..1.2 V at
        ss_cold.
-     - ron_tb at ss_cold; noise and linearity at ss_cold
+     - taptree_ron_tb (named ron_tb until the block benches were named for their blocks) at ss_cold; noise and linearity at ss_cold
      - Met: the worst tree path is 6.89 kOhm at 0.925 V with the widened n gates (``make
        ron_tb CORNER=ss_cold`` at commit 1dda17b). Noise and INL at ss_cold are in the
        README's results table.
@@ -256,8 +256,16 @@ it.
        first.
      - glitch bench: peak, impulse and time to the band at the major carries, all bits on one
        edge and the lower bits 0.5 ns late
-     - Open. The glitch bench measures it once the benches are ready for two modes, and the
-       6-bit mode answers it with bit drivers sized per level.
+     - Measured, open. The glitch bench (printed rows ``glitch_*`` at every corner, trim 15,
+       nominal devices, extracted core; ``bash .ci/run`` on a clean clone at GLITCH_COMMIT) gives
+       at 15 -> 16 with every bit on one edge 41.7 / 49.4 / 50.7 / 41.2 / 48.1 mV of
+       overshoot (tt / ss_cold / ss_hot / ff_cold / ff_hot), 467..878 mV ns and 23.8..39.6 ns
+       to the 5 mV band; with the lower bits 0.5 ns late 55.4..65.9 mV, 688..1093 mV ns and
+       32.6..47.5 ns; 7 -> 8 20.8..31.3 mV on one edge and 28.7..41.6 mV late. The rising
+       carry has the larger peak at every corner. The impulse is the area of the output's
+       distance from the band between its levels before and after the step (the datasheet,
+       "Code carries"). The bit drivers are unchanged; the 6-bit mode's drivers sized per
+       level are judged against these rows.
    * - R21
      - The VCO port's largest capacitance is not stated. At 2 pF the output buffer keeps 64.1
        deg at ff_hot but the fall hump grows to 14.8 mV (2.26 mV at 0.5 pF).

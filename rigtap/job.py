@@ -25,7 +25,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from . import models
+from . import models, ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "rigtap.toml"
@@ -33,7 +33,6 @@ FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(\d+\.?\d*|\.\d+)([eE][-+]?
 # benches for records outside the sign-off
 RECORDS = [{"name": "span_sweep", "command": "python3 -m rigtap.span --every-trim"},
            {"name": "noise_codes", "deck": "bench/noise_codes.sp", "post": "python3 -m rigtap.post noise_codes"}]
-ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|simulation\(s\) aborted|Timestep too small|no such command")
 
 
 class JobError(RuntimeError):
@@ -110,20 +109,14 @@ def execute(command, folder, log, env):
 
 def run_deck(bench, folder, corner, trim, cells, env):
     deck = (ROOT / bench["deck"]).read_text().split("\n", 1)[1]
-    run = folder / "run.sp"
-    run.write_text(f"* {bench['name']} at {corner} by rigtap.job\n{header(corner, trim)}"
-                   f".include {cells}\n{deck}")
-    with open(folder / "run.log", "w") as out:
-        result = subprocess.run(["ngspice", "-b", str(run)], cwd=folder, env=env,
-                                stdout=out, stderr=subprocess.STDOUT)
-    log = (folder / "run.log").read_text()
-    errors = [line for line in log.split("\n") if ERROR.search(line)]
-    if result.returncode != 0 or errors:
-        raise JobError(f"ngspice failed on {run} ({errors[0].strip() if errors else result.returncode}), "
-                       f"see {folder / 'run.log'}")
+    try:
+        log = ngspice.run(folder / "run.sp", f"* {bench['name']} at {corner} by rigtap.job\n{header(corner, trim)}"
+                                             f".include {cells}\n{deck}", cwd=folder, env=env)
+    except ngspice.NgspiceError as error:
+        raise JobError(str(error)) from None
     if "post" not in bench:
-        return figures(log)
-    return figures(log) | figures(execute(bench["post"], folder, folder / "post.log", env))
+        return figures(log.read_text())
+    return figures(log.read_text()) | figures(execute(bench["post"], folder, folder / "post.log", env))
 
 
 def run_command(bench, folder, corner, trim, cells, env):

@@ -23,21 +23,20 @@ be read. The model is build/model/rigtap.osdi, from `make build`.
 """
 
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import modelfit, settle, span, transfer
+from . import modelfit, ngspice, settle, span, transfer
 from .post import settle_figures
-from .spiceio import check_converged, read_wrdata
+from .spiceio import read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 OSDI = ROOT / "build" / "model" / "rigtap.osdi"
 TOLERANCE = 5e-3           # the settle rows' band, V
 TRIM = 15                  # the model rows' trim code
-EDGE = 200e-12             # code pin edges of the whole-circuit benches
+EDGE = transfer.EDGE        # code pin edges of the whole-circuit benches (bench/transfer.spice)
 LOW, HIGH = 0.665, 1.135   # full-scale output levels of the outbuf bench
 SMALL = 10e-3              # small step for tau
 # tau over the part of the small step's envelope between 30 % and 3 % of the step: a
@@ -54,44 +53,11 @@ TMAX_STEPS, TMAX_SWEEP = 0.0873e-9, 0.173e-9
 
 # ---- 1a. output buffer ------------------------------------------------------------------
 
-TREE = """* Rigtap model parameters at {corner}: the tap tree's source resistance at codes 0 and 31
-.include {header}
-.include {netlist}
-Vdd vdd 0 {{vdd}}
-* string ends at the trim-15 levels, held as core_step holds them
-Vrt rt_src 0 1.150
-Vrb rb_src 0 0.665
-Rrt rt_src rt 200
-Rrb rb_src rb 200
-* code 0 or 31 from sel, through 1 kOhm
-Vsel sel 0 0
-Bc c_src 0 V = v(vdd) * (v(sel) > 15.5 ? 1 : 0)
-Rc0 c_src code0 1k
-Rc1 c_src code1 1k
-Rc2 c_src code2 1k
-Rc3 c_src code3 1k
-Rc4 c_src code4 1k
-Xcore vdd 0 rt rb ctr code0 code1 code2 code3 code4 dacin core
-* 1 uA into dacin moves it by the resistance behind it: tree path, string tap and end source
-Itest 0 dacin 0
-.option reltol=1e-5
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-save v(dacin) v(sel)
-dc Itest 0 1u 1u vsel 0 31 31
-wrdata {data} v(dacin) v(sel)
-.endc
-.end
-"""
-
-
 def tree_resistance(folder):
     """{code: ohms} behind dacin at codes 0 and 31: the source that the output buffer sees
     where a full-scale step ends."""
-    wave = run("tree", folder, TREE, ["v(dacin)", "v(sel)"], scale=False, min_rows=4, converged=True)
+    wave = run("tree", folder, ["v(dacin)", "v(sel)"], "the tap tree's source resistance at codes 0 and 31",
+               min_rows=4, converged=True)
     found = {}
     current_sweep = next(iter(wave.values()))  # the scale: Itest, the inner sweep
     for current, dacin, sel in zip(current_sweep, wave["v(dacin)"], wave["v(sel)"]):
@@ -108,40 +74,6 @@ def tree_resistance(folder):
     return result
 
 
-OUTBUF = """* Rigtap model parameters at {corner}: output buffer follower with the real bias cell, {what}
-.include {header}
-.include {netlist}
-Vdd vdd 0 {{vdd}}
-Xbias vdd 0 ib_top ib_ctr ib_out bias
-* the reference amplifiers' bias diodes on the other two outputs, as refamp has them
-XMLT ib_top ib_top 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMLC ib_ctr ib_ctr 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* input: a full-scale step to {end} V at t1, 10 mV back at t2, and the 10 mV step to {end} V
-* again at t3, 200 ps edges
-Vin src 0 PWL(0 {start} {t1} {start} {t1e} {end} {t2} {end} {t2e} {back} {t3} {back} {t3e} {end})
-* the tap tree as the source: its resistance at the end level, measured on the core at this
-* corner, and 80 fF of tree beside the buffer input (the output buffer's block bench)
-Rsrc src inp {rsrc:.6g}
-Ctree inp 0 80f
-Xbuf vdd 0 inp out out ib_out outbuf
-Xcl out 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF, as in rigtap
-Cvco out 0 0.5p
-
-* the small step's tail is read down to 0.3 mV
-.option reltol=1e-5
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-save v(out)
-tran 0.05n {tend} 0 0.1n
-wrdata {data} v(out)
-.endc
-.end
-"""
-
 OUTBUF_TIMES = {"t1": 100e-9, "t2": 500e-9, "t3": 900e-9, "tend": 1300e-9}
 
 
@@ -150,10 +82,10 @@ def outbuf_step(folder, what, start, end, rsrc):
     ends at the same level, through rsrc; and the full-scale step's settling (s)."""
     t = OUTBUF_TIMES
     back = end - SMALL if end > start else end + SMALL
-    times = {name: f"{value:.6g}" for name, value in t.items()}
-    times |= {f"{name}e": f"{t[name] + EDGE:.6g}" for name in ("t1", "t2", "t3")}
-    wave = run(f"outbuf_{what}", folder, OUTBUF, ["v(out)"], what=what, start=start, end=end, back=back,
-               rsrc=rsrc, **times)
+    params = {name: f"{value:.6g}" for name, value in t.items()}
+    params |= {"start": start, "end": end, "back": back, "rsrc": f"{rsrc:.6g}"}
+    wave = run(f"outbuf_{what}", folder, ["v(out)"], f"output buffer follower with the real bias cell, {what}",
+               params)
     time, out = wave["time"], wave["v(out)"]
     edge = 0.5 * EDGE
     return {"sr": modelfit.slew_rate(time, out, t["t1"], t["t2"], start, end),
@@ -173,58 +105,14 @@ def outbuf_parameters(folder, tree):
 
 # ---- 1b. core delay ---------------------------------------------------------------------
 
-CORE = """* Rigtap model parameters at {corner}: the core alone, code pin edge to dacin
-.include {header}
-.include {netlist}
-Vdd vdd 0 {{vdd}}
-
-* string ends at the trim-15 levels held as core_step holds them: the reference buffer's
-* closed-loop output (about 200 Ohm at a step's tens of MHz) and its 92 x 92 um reservoirs
-Vrt rt_src 0 1.150
-Vrb rb_src 0 0.665
-Rrt rt_src rt 200
-Rrb rb_src rb 200
-Xcrt rt 0 sky130_fd_pr__cap_mim_m3_1 w=92 l=92
-Xcrb rb 0 sky130_fd_pr__cap_mim_m3_1 w=92 l=92
-
-* code pins through 1 kOhm: all bits rise at t1 and fall at t2, 200 ps edges
-Vc c_src 0 PWL(0 0 {t1} 0 {t1e} {{vdd}} {t2} {{vdd}} {t2e} 0)
-Rc0 c_src code0 1k
-Rc1 c_src code1 1k
-Rc2 c_src code2 1k
-Rc3 c_src code3 1k
-Rc4 c_src code4 1k
-Xcore vdd 0 rt rb ctr code0 code1 code2 code3 code4 dacin core
-
-* load: the real output buffer as a follower with its bias cell, 2 pF MIM and the VCO port
-Cw_dacin dacin 0 10f $ wire estimate: core output to the buffer input, ~50 um of met2
-Xbias vdd 0 ib_top ib_ctr ib_out bias
-XMLT ib_top ib_top 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMLC ib_ctr ib_ctr 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xbuf vdd 0 dacin out out ib_out outbuf
-Xcl out 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-Cvco out 0 0.5p
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-save v(dacin)
-tran 20p {tend} 0 20p
-wrdata {data} v(dacin)
-.endc
-.end
-"""
-
 CORE_TIMES = {"t1": 20e-9, "t2": 150e-9, "tend": 280e-9}
 
 
 def core_delay(folder):
     """Delays (s) from the middle of a code pin edge to the middle of dacin's step."""
     t = CORE_TIMES
-    times = {name: f"{value:.6g}" for name, value in t.items()}
-    times |= {"t1e": f"{t['t1'] + EDGE:.6g}", "t2e": f"{t['t2'] + EDGE:.6g}"}
-    wave = run("core", folder, CORE, ["v(dacin)"], **times)
+    wave = run("core", folder, ["v(dacin)"], "the core alone, code pin edge to dacin",
+               {name: f"{value:.6g}" for name, value in t.items()})
     time, dacin = wave["time"], wave["v(dacin)"]
     step = np.interp(t["t2"], time, dacin) - np.interp(t["t1"], time, dacin)
     if abs(step / 0.470 - 1) > 0.1:
@@ -240,7 +128,7 @@ def core_delay(folder):
 def level_parameters(folder):
     """Offset (V), span at trim 0 and 15 (V) and the span added by one trim step, from the
     span bench's DC sweep of the whole circuit at codes 0 and 31, here at trims 0 and 15."""
-    levels = span.readings(folder, "model_levels", "", trims=(0, 15))
+    levels = span.readings(folder, "model_levels", trims=(0, 15))
     found = {(trim, code): level for trim, pair in levels.items() for code, level in zip((0, 31), pair)}
     span0 = found[(0, 31)] - found[(0, 0)]
     span15 = found[(15, 31)] - found[(15, 0)]
@@ -254,63 +142,17 @@ def level_parameters(folder):
 
 def transistor_steps(folder):
     """tran_rise, tran_fall (s): bench/settle.sp at trim 15, its files written here."""
-    text = (ROOT / "bench" / "settle.sp").read_text().split("\n", 1)[1]
-    for name, count in (("settle.dat", 1), ("settle.edges", 4)):
-        if text.count(f" {name}") != count:
-            raise ValueError(f"bench/settle.sp writes {name} {text.count(f' {name}')} times, expected {count}")
-        text = text.replace(f" {name}", f" {folder / name}")
-    deck = (f"* Rigtap transistor full-scale steps at trim {TRIM}, the settle rows' bench, at {corner()}\n"
-            f".include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n"
-            f".param trim={TRIM}\n{text}")
-    simulate(folder, "transistor", deck)
-    figures = settle_figures(folder)
+    where = folder / "transistor"
+    where.mkdir(exist_ok=True)
+    ngspice.run(where / "settle.sp",
+                ngspice.deck_text(f"Rigtap transistor full-scale steps at trim {TRIM}, the settle rows' bench, "
+                                  f"at {corner()}", "bench/settle.sp", {"trim": TRIM}),
+                cwd=ngspice.ROOT)
+    figures = settle_figures(where)
     return {"tran_rise": figures["rise_ns"] * 1e-9, "tran_fall": figures["fall_ns"] * 1e-9}
 
 
 # ---- 3, 4. the model ---------------------------------------------------------------------
-
-MODEL = """* Rigtap model at {corner}: Verilog-A model, {what} at trim {trim}, the settle rows' conditions
-.include {header}
-* reference 0.9 V through 1 kOhm, trim pins through 1 kOhm at trim {trim}
-Vdd vdd 0 {{vdd}}
-Vref vref_src 0 0.9
-Rref vref_src vref 1k
-Vt0 t0_src 0 {t0}
-Vt1 t1_src 0 {t1}
-Vt2 t2_src 0 {t2}
-Vt3 t3_src 0 {t3}
-Rtrim0 t0_src trim0 1k
-Rtrim1 t1_src trim1 1k
-Rtrim2 t2_src trim2 1k
-Rtrim3 t3_src trim3 1k
-* code pins through 1 kOhm, 200 ps edges
-{codes}
-Rcode0 c0_src code0 1k
-Rcode1 c1_src code1 1k
-Rcode2 c2_src code2 1k
-Rcode3 c3_src code3 1k
-Rcode4 c4_src code4 1k
-Ndut vdd 0 vref code0 code1 code2 code3 code4 trim0 trim1 trim2 trim3 out rigtap_fit
-.model rigtap_fit rigtap {parameters}
-* VCO secondary control port
-Cvco out 0 0.5p
-
-* Gear: under the trapezoidal rule the capacitor on the model's ideal output source makes
-* the time step stall at some code edges. At the operating point the slew clamp leaves the
-* model's state without a slope at the first guess; ngspice's gmin stepping finds the level.
-.option method=gear
-
-.control
-pre_osdi {osdi}
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-save v(out)
-tran 0.1n {tend} 0 {tmax}
-wrdata {data} v(out)
-.endc
-.end
-"""
 
 # the settle rows' timing (bench/settle.sp)
 STEP_RISE, STEP_FALL, STEP_END = 0.3e-6, 0.8e-6, 1.3e-6
@@ -327,10 +169,10 @@ def bit_sources(codes, first_edge, slot, vdd):
     first_edge, written four time-value pairs to a line."""
     lines = []
     for bit in range(5):
-        level = vdd * ((codes[0] >> bit) & 1)
+        level = vdd * transfer.bit(codes[0], 2 ** bit)
         points = [(0.0, level)]
         for i, code in enumerate(codes[1:]):
-            new = vdd * ((code >> bit) & 1)
+            new = vdd * transfer.bit(code, 2 ** bit)
             if new != level:
                 edge = first_edge + i * slot
                 points += [(edge, level), (edge + EDGE, new)]
@@ -343,14 +185,23 @@ def bit_sources(codes, first_edge, slot, vdd):
 
 
 def run_model(folder, what, codes, first_edge, slot, tend, tmax, parameters):
+    """bench/model_va.sp with the model card and the code pins' sources for `codes` in its
+    stimulus file, in its own folder FOLDER/model_WHAT."""
     if not OSDI.is_file():
         raise FileNotFoundError(f"{OSDI} is missing: run `make build`")
     vdd = float(os.environ["SIGNOFF_VDD"])
-    trims = {f"t{bit}": f"{{vdd*{(TRIM >> bit) & 1}}}" for bit in range(4)}
+    where = folder / f"model_{what}"
+    where.mkdir(exist_ok=True)
     model = " ".join(f"{name}={value:.9g}" for name, value in parameters.items())
-    return run(what, folder, MODEL, ["v(out)"], what=what.replace("_", " "), trim=TRIM,
-               codes=bit_sources(codes, first_edge, slot, vdd), parameters=model, osdi=OSDI,
-               tend=f"{tend:.9g}", tmax=f"{tmax:.6g}", **trims)
+    (where / "model_va_stimulus.spice").write_text(
+        f"* Rigtap model run's stimulus, written by rigtap.model: code pins through {what}, and the fitted model\n"
+        f"{bit_sources(codes, first_edge, slot, vdd)}\n.model rigtap_fit rigtap {model}\n")
+    ngspice.run(where / "model_va.sp",
+                ngspice.deck_text(f"Rigtap model at {corner()}: Verilog-A model, {what.replace('_', ' ')} at trim {TRIM}, "
+                                  "the settle rows' conditions", "bench/model_va.sp",
+                                  {"trim": TRIM, "tend": f"{tend:.9g}", "tmax": f"{tmax:.6g}"},
+                                  lines=[".control", f"pre_osdi {OSDI}", ".endc"], netlist=""))
+    return read_wave(where / "model_va.dat", ["v(out)"])
 
 
 def model_steps(folder, parameters):
@@ -386,30 +237,15 @@ def corner():
     return os.environ.get("SIGNOFF_CORNER", "?")
 
 
-def simulate(folder, name, text):
-    """Write and run one deck in batch mode from the project's root; raise on any failure."""
-    deck, log = folder / f"model_{name}.sp", folder / f"model_{name}.log"
-    deck.write_text(text)
-    with open(log, "w") as out:
-        result = subprocess.run(["ngspice", "-b", str(deck)], stdout=out, stderr=subprocess.STDOUT, cwd=ROOT)
-    if result.returncode != 0:
-        raise RuntimeError(f"ngspice failed on {deck}, see {log}")
-    lines = log.read_text(errors="replace").splitlines()
-    if any(line.lstrip().lower().startswith("error") or "aborted" in line or "Timestep too small" in line
-           for line in lines):
-        raise RuntimeError(f"ngspice reported an error on {deck}, see {log}")
-    return log
-
-
-def run(name, folder, template, names, scale=True, min_rows=100, converged=False, **fields):
-    """Write a deck from a template, run it and read its wrdata table."""
-    data = folder / f"model_{name}.dat"
-    text = template.format(corner=corner(), header=os.environ["SIGNOFF_HEADER"],
-                           netlist=os.environ.get("SIGNOFF_NETLIST", ""), data=data, **fields)
-    log = simulate(folder, name, text)
-    if converged:
-        check_converged(log)
-    return read_wave(data, names, min_rows)
+def run(name, folder, names, what, params=None, min_rows=100, converged=False):
+    """bench/model_NAME.sp with its .params, run in its own folder FOLDER/model_NAME; its wrdata table."""
+    where = folder / f"model_{name}"
+    where.mkdir(exist_ok=True)
+    deck = name.split("_")[0]
+    ngspice.run(where / f"model_{deck}.sp",
+                ngspice.deck_text(f"Rigtap model parameters at {corner()}: {what}", f"bench/model_{deck}.sp", params),
+                converged=converged, cwd=ngspice.ROOT)
+    return read_wave(where / f"model_{deck}.dat", names, min_rows)
 
 
 def read_wave(path, names, min_rows=100):

@@ -6,14 +6,30 @@ specification, with its temperature and supply, on standard output.
 
 import os
 import sys
+import tomllib
+from pathlib import Path
 
-CORNERS = {
-    "tt": ("tt", 1.8, 27, "nom", "res_typical__cap_typical"),
-    "ss_cold": ("ss", 1.62, -20, "high", "res_high__cap_high"),
-    "ss_hot": ("ss", 1.62, 85, "high", "res_high__cap_high"),
-    "ff_cold": ("ff", 1.98, -20, "low", "res_low__cap_low"),
-    "ff_hot": ("ff", 1.98, 85, "low", "res_low__cap_low"),
-}
+LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "rigtap.limits.toml"
+RESCAP = {None: ("nom", "res_typical__cap_typical"), "high": ("high", "res_high__cap_high"),
+          "low": ("low", "res_low__cap_low")}
+
+
+def locked_corners(path=LIMITS):
+    """{name: (process, vdd, temp, res and cap, rescap file)} of the locked limits file's corners,
+    in its order: the corners are defined there once."""
+    with open(path, "rb") as handle:
+        corners = tomllib.load(handle).get("corner", [])
+    if not corners:
+        raise SystemExit(f"{path}: no [[corner]]")
+    found = {}
+    for corner in corners:
+        if corner.get("res") != corner.get("cap"):
+            raise SystemExit(f"{path}: corner {corner['name']} has res {corner.get('res')} and cap {corner.get('cap')}")
+        found[corner["name"]] = (corner["process"], corner["vdd"], corner["temp"], *RESCAP[corner.get("res")])
+    return found
+
+
+CORNERS = locked_corners()
 
 # Crossings the specification's ranges allow but the locked corners leave out: the block
 # benches run at them once, outside CI (design notes, "Crossed corners").

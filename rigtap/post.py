@@ -387,9 +387,23 @@ def print_contributors(label, total, devices):
         print(f"{label}contributor {name}: {value * 1e9:.2f} nV/rtHz ({100 * (value / total) ** 2:.0f} % of the power)")
 
 
+def check_level(case, values):
+    """Refuse a case whose output is not within one LSB of its code's ideal level (a dead
+    bias, or a circuit that did not start)."""
+    trim, code, out = int(values["trim"]), int(values["code"]), values["out"]
+    ideal = transfer.level(code, trim)
+    if abs(out - ideal) >= transfer.span(trim) / (transfer.CODES - 1):
+        raise ValueError(f"{case}: output {out:.4f} V, off its level {ideal:.4f} V at code {code}, trim {trim}")
+
+
 def noise_figures(folder):
     """vn_1mhz_nv (code 16), and the worst over trims 0 and 15 at codes 0 and 31, with the
-    three largest contributors of each written to the log."""
+    three largest contributors of each written to the log; each case's output at its level."""
+    levels = case_levels(folder / "cases.txt")
+    for case in ["code16"] + [case for cases in NOISE_END_CASES.values() for case in cases]:
+        if case not in levels:
+            raise ValueError(f"{case}: no operating point in cases.txt")
+        check_level(case, levels[case])
     total, devices = noise_point(folder / "noise.raw")
     print_contributors("", total, devices)
     result = {"vn_1mhz_nv": total * 1e9}
@@ -400,6 +414,14 @@ def noise_figures(folder):
             result[f"vn_1mhz_{case}_nv"] = total * 1e9
         take_worst(result, cases, lambda case: f"vn_1mhz_{case}_nv", f"vn_1mhz_{code}_nv", pick=max)
     return result
+
+
+def power_figures(folder):
+    """p_mw, the supply power at the deck's code, from a circuit that started: its output at
+    the code's level."""
+    values = edges(folder / "power.txt")
+    check_level("power", values)
+    return {"p_mw": values["supply_mw"]}
 
 
 def noise_codes_figures(folder):
@@ -416,7 +438,7 @@ def noise_codes_figures(folder):
 
 def main(argv):
     if len(argv) < 2:
-        raise SystemExit("usage: python3 -m rigtap.post settle|core_step|startup|headroom|linearity|function|noise|noise_codes|loop|psrr ...")
+        raise SystemExit("usage: python3 -m rigtap.post settle|core_step|startup|headroom|linearity|function|noise|noise_codes|power|loop|psrr ...")
     folder = run_dir()
     kind = argv[1]
     if kind == "settle":
@@ -435,6 +457,8 @@ def main(argv):
         figures = function_figures(folder)
     elif kind == "noise":
         figures = noise_figures(folder)
+    elif kind == "power":
+        figures = power_figures(folder)
     elif kind == "noise_codes":
         figures = noise_codes_figures(folder)
     elif kind == "psrr":

@@ -8,17 +8,26 @@ corner's supply and temperature, together with the span at trim code 8 before
 any trim. Every DC point here is a cold start, so the corner reads only those
 codes, at most four. With --every-trim it reads all 16, and also prints the
 error of a code picked at the corner itself (the datasheet's span run).
+
+The tester's readings depend on the process, the mismatch sample and the cells, not on the
+corner's supply and temperature, which the tester's replace: the cold and hot corners of one
+process read the same die. A run whose twin (a sibling run folder of the same bench) has
+finished the same readings takes them from there, with their files copied beside its own, and
+says so; the key of the readings, kept beside them, is a hash of all that they depend on. A
+run whose twin has not finished reads the tester itself.
 """
 
+import hashlib
 import os
-import subprocess
+import re
+import shutil
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import trim
-from .spiceio import check_converged, read_wrdata
+from . import ngspice, trim
+from .spiceio import read_wrdata
 
 TARGETS_MV = (360, 400, 440)
 UNTRIMMED_CODE = 8
@@ -26,74 +35,91 @@ TOLERANCE = 0.02
 TESTER_VDD = 1.8
 TESTER_TEMP = 27
 
-DECK = """* Rigtap span at {what}: V(0) and V(31) at trim codes {trims}
-.include {header}
-.include {netlist}
-.param vstart={{vdd}} tramp=1n trim=0
-.include bench/dut.spice
-{conditions}
-* code 0 or 31 from sel
-Vsel sel 0 0
-Bc0 c0_src 0 V = v(vdd) * (v(sel) > 15.5 ? 1 : 0)
-Bc1 c1_src 0 V = v(vdd) * (v(sel) > 15.5 ? 1 : 0)
-Bc2 c2_src 0 V = v(vdd) * (v(sel) > 15.5 ? 1 : 0)
-Bc3 c3_src 0 V = v(vdd) * (v(sel) > 15.5 ? 1 : 0)
-Bc4 c4_src 0 V = v(vdd) * (v(sel) > 15.5 ? 1 : 0)
-
-* Newton fails at every DC point of the whole circuit under the kit's compatibility mode,
-* so each point goes straight to gmin stepping; the tight reltol keeps the span within uV
-.option reltol=1e-5 noopiter
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-save v(out) v(trim_sel) v(sel)
-{sweeps}
-.endc
-.end
-"""
-
-SWEEP = """dc vtrimsel {first} {last} {step} vsel 0 31 31
-wrdata {data} v(out) v(trim_sel) v(sel)"""
+BENCH = "bench/span.sp"
+NAMES = ["v(out)", "v(trim_sel)", "v(code_sel)"]
 
 
-def sweeps(trims):
-    """(first, last, step) of the DC sweeps that reach the trim codes: one sweep when they
-    are evenly spaced (every code, or 0 and 15 alone), else one for each code."""
+def read_flags(trims):
+    """The deck's .params read0..read15: 1 for each trim code to read, else 0."""
     trims = sorted(trims)
     if len(set(trims)) != len(trims) or not trims or not 0 <= trims[0] <= trims[-1] <= 15:
         raise ValueError(f"trim codes {trims} are not distinct codes within 0..15")
-    step = trims[1] - trims[0] if len(trims) > 1 else 1
-    if trims == list(range(trims[0], trims[-1] + 1, step)):
-        return [(trims[0], trims[-1], step)]
-    return [(code, code, 1) for code in trims]
+    return {f"read{code}": int(code in trims) for code in range(16)}
 
 
-def readings(folder, what, conditions, trims=range(16)):
-    """{trim: (V(0), V(31))} from one ngspice run at the given trim codes."""
+def readings(folder, what, lines=(), trims=range(16)):
+    """{trim: (V(0), V(31))} from one ngspice run of bench/span.sp at the given trim codes, in
+    its own folder FOLDER/span_WHAT; `lines` go into the run deck before the .params (the
+    tester's supply and temperature)."""
     trims = sorted(trims)
-    ranges = sweeps(trims)
-    deck = folder / f"span_{what}.sp"
-    data = [folder / (f"span_{what}.dat" if len(ranges) == 1 else f"span_{what}_trim{first}.dat")
-            for first, _, _ in ranges]
-    log = folder / f"span_{what}.log"
-    deck.write_text(DECK.format(
-        what=what, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-        conditions=conditions, trims=" ".join(map(str, trims)),
-        sweeps="\n".join(SWEEP.format(first=first, last=last, step=step, data=path)
-                         for (first, last, step), path in zip(ranges, data))))
-    with open(log, "w") as out:
-        result = subprocess.run(["ngspice", "-b", str(deck)], stdout=out, stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise RuntimeError(f"ngspice failed on {deck}, see {log}")
-    if any(line.startswith("Error") for line in log.read_text().splitlines()):
-        raise RuntimeError(f"ngspice reported an error on {deck}, see {log}")
-    check_converged(log)
-    names = ["v(out)", "v(trim_sel)", "v(sel)"]
-    tables = [read_wrdata(path, names, min_rows=2 * ((last - first) // step + 1))
-              for (first, last, step), path in zip(ranges, data)]
-    return pairs({name: np.concatenate([table[name] for table in tables]) for name in names}, trims)
+    flags = read_flags(trims)
+    where = folder / f"span_{what}"
+    where.mkdir(exist_ok=True)
+    ngspice.run(where / "span.sp", ngspice.deck_text(f"Rigtap span at {what}: V(0) and V(31) at trim codes "
+                                                     + " ".join(map(str, trims)), BENCH, flags, lines),
+                converged=True, cwd=ngspice.ROOT)
+    return read_tables(where, trims)
+
+
+def read_tables(where, trims):
+    """{trim: (V(0), V(31))} from the deck's files span_trim<t>.dat in WHERE."""
+    tables = [read_wrdata(where / f"span_trim{code}.dat", NAMES, min_rows=2) for code in trims]
+    return pairs({name: np.concatenate([table[name] for table in tables]) for name in NAMES}, trims)
+
+
+TESTER_LINES = [f".param vdd={TESTER_VDD}", f".temp {TESTER_TEMP}"]
+TESTER_KEY = "readings.key"
+# the files of the bench's deck, each of which the tester's readings depend on
+DECK_FILES = ["bench/span.sp", "bench/dut.spice", "bench/pins.spice", "bench/transfer.spice",
+              "bench/code_sel.spice", "netlist/refbuf.spice", "netlist/rigtap.spice"]
+CORNER_LINE = re.compile(r"^\s*(\*|\.temp\b|\.param\s+vdd\s*=)", re.IGNORECASE)
+
+
+def tester_key(header, cells):
+    """Hash of what the tester's readings depend on: the models header without its title and
+    the corner's supply and temperature (the tester's replace them), the cells, the tester's
+    lines and the deck's files."""
+    digest = hashlib.sha256()
+    kept = [line for line in header.split("\n") if line.strip() and not CORNER_LINE.match(line)]
+    for part in ["\n".join(kept), cells, "\n".join(TESTER_LINES)] + \
+            [(ngspice.ROOT / name).read_text() for name in DECK_FILES]:
+        digest.update(part.encode())
+        digest.update(b"\0")
+    return digest.hexdigest()
+
+
+def twin_readings(folder, key):
+    """The tester's readings of a sibling run folder with the same key, copied here, and the
+    sibling's name; (None, None) when no sibling has finished them."""
+    for sibling in sorted(folder.parent.iterdir()):
+        source = sibling / "span_tester"
+        if sibling == folder or not (source / TESTER_KEY).is_file():
+            continue
+        if (source / TESTER_KEY).read_text().strip() != key:
+            continue
+        where = folder / "span_tester"
+        where.mkdir(exist_ok=True)
+        for path in sorted(source.glob("span_trim*.dat")):
+            shutil.copy(path, where / path.name)
+        (where / "from.txt").write_text(f"{sibling.name}\n")
+        return read_tables(where, range(16)), sibling.name
+    return None, None
+
+
+def tester_readings(folder):
+    """{trim: (V(0), V(31))} at the tester, all 16 codes: a twin's where one has them, else read
+    here, with the key written last so that a twin takes only finished readings."""
+    key = tester_key(Path(os.environ["SIGNOFF_HEADER"]).read_text(),
+                     Path(os.environ["SIGNOFF_NETLIST"]).read_text() if os.environ.get("SIGNOFF_NETLIST") else "")
+    found, twin = twin_readings(folder, key)
+    if found is not None:
+        print(f"tester readings: those of {twin}, the same process, mismatch sample and cells")
+        return found
+    found = readings(folder, "tester", TESTER_LINES)
+    mark = folder / "span_tester" / (TESTER_KEY + ".tmp")
+    mark.write_text(key + "\n")
+    mark.rename(folder / "span_tester" / TESTER_KEY)
+    return found
 
 
 def corner_trims(tester):
@@ -106,7 +132,7 @@ def pairs(table, trims=range(16)):
     """{trim: (V(0), V(31))} from a sweep table, matched by the swept values themselves."""
     trims = list(trims)
     found = {}
-    for out, trim_value, code_value in zip(table["v(out)"], table["v(trim_sel)"], table["v(sel)"]):
+    for out, trim_value, code_value in zip(table["v(out)"], table["v(trim_sel)"], table["v(code_sel)"]):
         trim_code, code = round(trim_value), round(code_value)
         if abs(trim_value - trim_code) > 1e-6 or abs(code_value - code) > 1e-6 or code not in (0, 31):
             raise RuntimeError(f"sweep point trim {trim_value}, code {code_value} is not a trim and code 0 or 31")
@@ -141,8 +167,8 @@ def figures(tester, corner):
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    tester = readings(folder, "tester", f".param vdd={TESTER_VDD}\n.temp {TESTER_TEMP}\n")
-    corner = readings(folder, "corner", "", range(16) if "--every-trim" in sys.argv else corner_trims(tester))
+    tester = tester_readings(folder)
+    corner = readings(folder, "corner", trims=range(16) if "--every-trim" in sys.argv else corner_trims(tester))
     result, missed = figures(tester, corner)
     for name, value in result.items():
         print(f"{name} = {value:.6g}")

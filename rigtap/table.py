@@ -21,7 +21,9 @@ import tomllib
 from collections import defaultdict
 from pathlib import Path
 
-CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
+from . import models
+
+CORNERS = tuple(models.CORNERS)   # the locked limits file's, in its order
 
 
 def read_specs(config):

@@ -3,13 +3,12 @@
 corner's process; the deck is bench/trim_step.sp."""
 
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import settle, transfer, trim
+from . import ngspice, settle, transfer, trim
 from .post import edges
 from .spiceio import read_wrdata
 
@@ -19,15 +18,8 @@ TARGETS_MV = (360, 400, 440)
 TESTER_VDD = 1.8
 TESTER_TEMP = 27
 WRITES = (("0_15", 0, 15, 0), ("15_0", 15, 0, 1), ("7_8", 7, 8, 3))
-ROOT = Path(__file__).resolve().parent.parent
 
-DECK = """* Rigtap trim writes at the tester, {vdd} V and {temp} C
-.include {header}
-.include {netlist}
-.param vdd={vdd}
-.temp {temp}
-.include {bench}
-"""
+BENCH = "bench/trim_step.sp"
 
 
 def write_times(times):
@@ -84,17 +76,11 @@ def figures(time, v0, v31, times, settled_v0, settled_v31):
 
 
 def run(folder):
-    deck = folder / "trim_step.sp"
-    log = folder / "trim_step.log"
-    deck.write_text(DECK.format(
-        header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-        vdd=TESTER_VDD, temp=TESTER_TEMP, bench=ROOT / "bench" / "trim_step.sp"))
-    with open(log, "w") as out:
-        result = subprocess.run(["ngspice", "-b", str(deck)], stdout=out, stderr=subprocess.STDOUT, cwd=folder)
-    if result.returncode != 0:
-        raise RuntimeError(f"ngspice failed on {deck}, see {log}")
-    if any(line.startswith("Error") for line in log.read_text().splitlines()):
-        raise RuntimeError(f"ngspice reported an error on {deck}, see {log}")
+    """bench/trim_step.sp at the tester's supply and temperature, in FOLDER."""
+    ngspice.run(folder / "trim_step.sp",
+                ngspice.deck_text(f"Rigtap trim writes at the tester, {TESTER_VDD} V and {TESTER_TEMP} C", BENCH,
+                                  lines=[f".param vdd={TESTER_VDD}", f".temp {TESTER_TEMP}"]),
+                cwd=ngspice.ROOT)
 
 
 def main():

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from rigtap import linearity, loop, post, settle, transfer, trim
+from rigtap import linearity, loop, post, settle, span, transfer, trim
 from rigtap.spiceio import SpiceOutputError, read_figures, read_wrdata
 
 CASES = Path(__file__).parent / "cases"
@@ -254,9 +254,41 @@ def scaled_raw(scale):
     return head + "Values:\n" + "\n".join(scaled) + "\n"
 
 
+def write_noise_cases(folder, off=None):
+    """cases.txt as bench/noise.sp writes it, every output at its level but `off`, 2 LSB away."""
+    lines = []
+    for case, trim, code in (("code16", 8, 16), ("t0_code0", 0, 0), ("t0_code31", 0, 31),
+                             ("t15_code0", 15, 0), ("t15_code31", 15, 31)):
+        out = transfer.level(code, trim) + (2 * transfer.span(trim) / 31 if case == off else 0)
+        lines.append(f"{case} trim {trim} code {code} out {out}")
+    (folder / "cases.txt").write_text("\n".join(lines) + "\n")
+
+
 def write_end_codes(folder):
+    write_noise_cases(folder)
     for name in ("t0_code0", "t15_code0", "t0_code31", "t15_code31"):
         (folder / f"noise_{name}.raw").write_text(RAW)
+
+
+@pytest.mark.parametrize("off", ["code16", "t15_code0"])
+def test_noise_post_refuses_an_output_off_its_level(tmp_path, off):
+    (tmp_path / "noise.raw").write_text(RAW)
+    write_end_codes(tmp_path)
+    write_noise_cases(tmp_path, off=off)
+    with pytest.raises(ValueError, match=off):
+        post.noise_figures(tmp_path)
+
+
+def test_power_post_takes_the_power_only_at_the_code_s_level(tmp_path):
+    ideal = transfer.level(16, 8)
+    (tmp_path / "power.txt").write_text(f"trim 8\ncode 16\nout {ideal + 0.001}\nsupply_mw 1.00913\n")
+    assert post.power_figures(tmp_path) == {"p_mw": 1.00913}
+    (tmp_path / "power.txt").write_text(f"trim 8\ncode 16\nout 0.01\nsupply_mw 0.2\n")
+    with pytest.raises(ValueError, match="off its level"):
+        post.power_figures(tmp_path)
+    (tmp_path / "power.txt").write_text("trim 8\ncode 16\nsupply_mw 0.2\n")
+    with pytest.raises(KeyError):
+        post.power_figures(tmp_path)
 
 
 def test_noise_post_totals_and_contributors(tmp_path, capsys):
@@ -270,6 +302,7 @@ def test_noise_post_totals_and_contributors(tmp_path, capsys):
 
 
 def test_noise_post_refuses_missing_contributors(tmp_path):
+    write_end_codes(tmp_path)
     (tmp_path / "noise.raw").write_text(RAW.replace("\t5.000000e-09", "\t9.000000e-09"))
     with pytest.raises(ValueError):
         post.noise_figures(tmp_path)
@@ -297,7 +330,7 @@ def span_sweep(trim_inner=True):
     return {
         "v(out)": np.array([(0.7 if c == 0 else 1.1) + 0.001 * t for t, c in points]),
         "v(trim_sel)": np.array([float(t) for t, _ in points]),
-        "v(sel)": np.array([float(c) for _, c in points]),
+        "v(code_sel)": np.array([float(c) for _, c in points]),
     }
 
 
@@ -318,7 +351,7 @@ def test_span_pairs_refuse_a_damaged_sweep(damage):
     elif damage == "duplicate":
         table["v(trim_sel)"][5] = 4.0
     else:
-        table["v(sel)"][3] = 0.4
+        table["v(code_sel)"][3] = 0.4
     with pytest.raises(RuntimeError):
         span.pairs(table)
 
@@ -546,14 +579,15 @@ def test_wiring_refuses_a_net_not_there():
         wiring.net_capacitance(wiring.capacitors(EXTRACTED), "ctr")
 
 
-def test_span_sweeps_one_for_evenly_spaced_codes_else_one_a_code():
+def test_span_deck_reads_the_flagged_trim_codes_alone():
     from rigtap import span
-    assert span.sweeps(range(16)) == [(0, 15, 1)]
-    assert span.sweeps([15, 0]) == [(0, 15, 15)]
-    assert span.sweeps([12, 3, 8]) == [(3, 3, 1), (8, 8, 1), (12, 12, 1)]
+    assert span.read_flags(range(16)) == {f"read{code}": 1 for code in range(16)}
+    flags = span.read_flags([12, 3, 8])
+    assert [code for code in range(16) if flags[f"read{code}"]] == [3, 8, 12]
+    assert sum(flags.values()) == 3 and len(flags) == 16
     for bad in ([], [3, 3], [8, 16], [-1, 8]):
         with pytest.raises(ValueError):
-            span.sweeps(bad)
+            span.read_flags(bad)
 
 
 def test_span_corner_reads_the_picks_and_the_untrimmed_code_alone():
@@ -625,6 +659,7 @@ def test_psrr_case_off_its_code_fails(tmp_path, monkeypatch):
 @pytest.mark.parametrize("scales", [(1.0, 2.0), (2.0, 1.0)])
 def test_noise_end_codes_take_the_worse_trim(tmp_path, capsys, scales):
     (tmp_path / "noise.raw").write_text(RAW)
+    write_noise_cases(tmp_path)
     for code in ("code0", "code31"):
         for trim_code, scale in zip((0, 15), scales):
             (tmp_path / f"noise_t{trim_code}_{code}.raw").write_text(scaled_raw(scale))
@@ -637,6 +672,7 @@ def test_noise_end_codes_take_the_worse_trim(tmp_path, capsys, scales):
 
 def test_noise_without_an_end_code_run_fails(tmp_path):
     (tmp_path / "noise.raw").write_text(RAW)
+    write_noise_cases(tmp_path)
     for name in ("t0_code0", "t15_code0", "t0_code31"):
         (tmp_path / f"noise_{name}.raw").write_text(RAW)
     with pytest.raises(SpiceOutputError):
@@ -673,3 +709,57 @@ def test_noise_codes_with_a_code_missing_or_off_its_level_fail(tmp_path):
     (tmp_path / "cases.txt").write_text(text)
     with pytest.raises(ValueError):
         post.noise_codes_figures(tmp_path)
+
+
+# span: the tester's readings of the cold and hot corners of one process are one die's
+
+HEADER = """* ss_cold sample 3
+.param MC_MM_SWITCH=1
+.include /pdk/parameters_fet_ss.spice
+.option seed=3
+.temp -20
+.param vdd=1.62
+"""
+
+
+def test_tester_key_ignores_the_corner_s_supply_temperature_and_title():
+    from rigtap import span
+    key = span.tester_key(HEADER, "cells")
+    hot = HEADER.replace("ss_cold", "ss_hot").replace(".temp -20", ".temp 85")
+    assert span.tester_key(hot, "cells") == key
+    assert span.tester_key(HEADER.replace("seed=3", "seed=4"), "cells") != key     # another sample
+    assert span.tester_key(HEADER.replace("fet_ss", "fet_ff"), "cells") != key     # another process
+    assert span.tester_key(HEADER, "other cells") != key
+
+
+def write_tester_readings(folder, key, spans):
+    where = folder / "span_tester"
+    where.mkdir(parents=True)
+    for code in range(16):
+        (where / f"span_trim{code}.dat").write_text(
+            "v-sweep v(out) v(trim_sel) v(code_sel)\n"
+            f"0 0.70 {code} 0\n0 {0.70 + spans[code]} {code} 31\n")
+    if key is not None:
+        (where / span.TESTER_KEY).write_text(key + "\n")
+
+
+def test_a_twin_s_finished_readings_are_taken_and_copied(tmp_path):
+    spans = [0.330 + code * 0.140 / 15 for code in range(16)]
+    write_tester_readings(tmp_path / "ss_cold_sample_3", "abc", spans)
+    write_tester_readings(tmp_path / "ss_cold_sample_4", "other", [0.5] * 16)
+    me = tmp_path / "ss_hot_sample_3"
+    me.mkdir()
+    found, twin = span.twin_readings(me, "abc")
+    assert twin == "ss_cold_sample_3"
+    assert found[5] == pytest.approx((0.70, 0.70 + spans[5]))
+    assert (me / "span_tester" / "span_trim15.dat").is_file()
+    assert (me / "span_tester" / "from.txt").read_text().strip() == "ss_cold_sample_3"
+
+
+def test_unfinished_or_other_readings_are_not_taken(tmp_path):
+    write_tester_readings(tmp_path / "ss_cold_sample_3", None, [0.4] * 16)      # no key yet: unfinished
+    write_tester_readings(tmp_path / "ff_cold_sample_3", "other", [0.4] * 16)
+    me = tmp_path / "ss_hot_sample_3"
+    me.mkdir()
+    assert span.twin_readings(me, "abc") == (None, None)
+    assert not (me / "span_tester").exists()

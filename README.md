@@ -191,7 +191,9 @@ The tests of the measurement, trim and layout-merging code:
 
     make test
 
-The tester's trim tool (the datasheet gives the procedure and the waits):
+The tester's trim tool (the datasheet gives the procedure, the waits and its exit statuses;
+it reads trim,v0,v31 or 6-bit trim,v0,v63 readings and flags a die whose spans do not rise
+with the trim code):
 
     python3 -m rigtap.trim READINGS.csv --target 0.400
 
@@ -239,10 +241,10 @@ PyPI's klayout otherwise).
 | path | content |
 |---|---|
 | netlist/ | one SPICE subcircuit a block: bias, refamp, trimsel, refbuf, string, taptree, core, outbuf and the top, rigtap (with rigtap_open, whose loops the loop benches break) |
-| bench/ | whole-circuit benches of the sign-off (plain ngspice decks) and core_step, the core's own bench; bench/blocks/ the block benches |
+| bench/ | whole-circuit benches of the sign-off (plain ngspice decks, glitch among them) and core_step, the core's own bench; transfer.spice (the pins' impedance and edges, the integer-to-bit decoding and the ideal transfer function), pins.spice (the pins, which dut.spice and loops.spice include) and code_sel.spice (the code pins from an integer); the command benches' decks (span.sp, trim_step.sp, model_*.sp), which rigtap fills with .params; bench/blocks/ the block benches, each named for its block |
 | model/ | rigtap.va, the Verilog-A model for OpenVAF (`make build` compiles it into build/model/) |
 | layout/ | the drawn core: devices.tcl (unit devices from the kit's Magic generators), core.py (placement and wiring, klayout.db), picture.py (doc/layout.png) |
-| rigtap/ | measurement code: settling, DNL and INL, loop gain, noise, supply rejection, headroom, the trim picker and the tester's trim tool (trim.py), the span, trim_step and model command benches (model.py, with its fits in modelfit.py), the runs of the main job and the datasheet outside the sign-off (job.py), the crossed corners' models, the finger merging of the extracted core (fingers.py), its wiring capacitance (wiring.py), the results table (table.py) and the datasheet's curves (plots.py) |
+| rigtap/ | measurement code: settling, DNL and INL, loop gain, noise, supply rejection, headroom, the code-carry glitch (glitch.py), the trim picker and the tester's trim tool (trim.py), the ideal transfer function and decoding read from bench/transfer.spice (transfer.py), the span, trim_step and model command benches (model.py, with its fits in modelfit.py), the one place that runs ngspice for them and checks its log (ngspice.py), the runs of the main job and the datasheet outside the sign-off (job.py), the corners read from the locked limits file and the crossed corners' models (models.py), the finger merging of the extracted core (fingers.py), its wiring capacitance (wiring.py), the results table (table.py) and the datasheet's curves (plots.py) |
 | tests/ | tests of that code; tests/cases/ holds the trim cases and the trim tool's readings files, tests/faults/ the planted faults' patches |
 | signoff/ | rigtap.toml (whole circuit) and rigtap_core.toml (drawn core), their locked limits and the pending list |
 | doc/ | the datasheet and its curves (made by `make datasheet`), design notes (each failure with its cause and fix, by block; on-resistance sweeps, CI's CPU, crossed corners), the design review table (design_review.rst) and the layout picture |

@@ -137,9 +137,22 @@ On the tester, at 1.8 V and 27 C:
        python3 -m rigtap.trim READINGS.csv --target 0.400
 
    It prints the trim code whose span V31 - V0 lies nearest the target, with its span and
-   error, and exits non-zero on a missing, duplicated or garbled reading, or when no code
-   comes within 2 % of the target.
+   error. Its exit status: 0, a code within 2 % of the target; 2, bad readings or a bad
+   command line (a missing, duplicated or garbled reading, named by file and line); 3, the
+   nearest code misses the 2 %; 4, the spans do not rise with the trim code.
 4. Program that trim code.
+
+A die can also be trimmed from readings taken in 6-bit mode: at each trim code, read the
+output at code 0 (V0) and code 63 (V63), and write the readings under the header
+`trim,v0,v63`. The 64 levels come from the same string, so V63 - V0 is 63/62 of the 5-bit
+span S; the tool scales V63 - V0 by 62/63 and then picks as for 5-bit readings. The target
+is still the 5-bit span S, and the printed line gives S with the V63 - V0 it came from.
+
+The tool also checks that the span rises with the trim code, as it does on the design. A
+die whose spans do not (a stuck or swapped trim bit, or a span that falls with the code) is
+flagged: the tool still prints the nearest code, names the codes where the span fails to
+rise, and exits with status 4, even where the nearest code is within 2 % of the target.
+Where it also misses the 2 %, both notices are printed and the status stays 4.
 
 The waits come from the trim_step and startup benches (the run of the table above). After a
 trim write, V31 - V0 came within 0.47 mV (1/32 LSB at the largest span) of its settled value
@@ -184,6 +197,31 @@ sets the figure: 10 mV of 1 MHz ripple on vdd gives about 0.9 mV at out. Keep th
 quiet above 100 kHz, or filter it for the macro.
 
 ![supply rejection](psrr.png)
+
+### Code carries
+
+At a code carry the tap tree's levels do not switch together: the bit drivers are equal at
+every level while level 0 drives about ten times the gate area of level 4, so the MSB level
+switches first and the output heads for the far end before it turns back (the design
+review, R20). The glitch bench steps the code 15 -> 16 -> 15 and 7 -> 8 -> 7 at trim 15,
+once with every bit on one edge and once with the bits below the carry's bit 0.5 ns late,
+one 300 ns slot a code, and prints for each carry and each timing the worse direction's:
+
+- peak overshoot: the largest excursion of out past its final value, in the step's
+  direction (mV);
+- impulse: the area of out's distance from the band between its levels before and after
+  the step, that is of max(0, out - max(Vi, Vf)) + max(0, min(Vi, Vf) - out), over the slot
+  (mV ns): the part of |out - final| beyond the step's own ramp, so a clean step adds
+  nothing;
+- settling: from the middle of the first bit edge until out stays within 5 mV of its final
+  value (ns).
+
+GLITCH_TABLE
+
+The rising carry has the larger peak at every corner; with the lower bits late the falling
+one settles last. The rows are printed, with no limit: the specification's settling rows
+hold (the full-scale steps settle in 41 ns or less), and a carry's glitch lasts about
+as long as a full-scale step.
 
 The VCO port is characterised at 0.5 pF. With up to 0.7 pF every row holds: at 0.7 pF the
 fall hump at trim 15 is 2.09 mV at ff_hot (row 2.5 mV) and the output buffer keeps 72.1 deg.

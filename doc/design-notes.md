@@ -12,8 +12,8 @@ plain subsection under its block.
 
 All figures come from ngspice 45 with the SKY130 continuous models. A block-bench figure
 names its make target (`make NAME_tb CORNER=...`, a deck under `bench/blocks/` that
-simulates schematics) and a commit. Figures of the blocks as they are now were run at
-commit 1dda17b. A figure of an earlier state names the commit that recorded it, and the
+simulates schematics) and a commit. Figures of the blocks of the first cut were run at
+commit 1dda17b; those of the reference amplifier's second cut name their own runs. A figure of an earlier state names the commit that recorded it, and the
 commit whose rerun gives it again where one was found; otherwise the commit of the run is
 not recorded. A whole-circuit figure names its bench in `signoff/rigtap.toml` and the corner
 (run with `signoff sim signoff/rigtap.toml BENCH --corner ...`). Whole-circuit figures come
@@ -328,7 +328,7 @@ refbuf_loop_tb at commit 1dda17b gives 3.8 degrees or less at every corner.
 
 #### On-resistance of one trim-selector gate at ss_cold
 One trim-selector gate, n 1/0.15 and p 4/0.35, at ss_cold (1.62 V, -20 C) (make
-refbuf_ron_tb CORNER=ss_cold at commit 1dda17b):
+refbuf_ron_tb CORNER=ss_cold at commit 1dda17b; the bench is now named trimsel_ron_tb):
 
 | voltage (V) | 0.6 | 0.7 | 0.8 | 0.9 | 1.0 | 1.1 | 1.2 |
 |---|---|---|---|---|---|---|---|
@@ -427,8 +427,8 @@ The n gates were widened later for R13 ("core_settle failed with the real buffer
 
 ### On-resistance of the tap-tree path at ss_cold
 Whole tap-tree path, five gates, at ss_cold (1.62 V, -20 C), with the first tree, before the
-n gates were widened for R13 (make ron_tb CORNER=ss_cold, recorded at commit 4b1f70f, code
-16; codes 0, 15 and 31 agree within a few ohm):
+n gates were widened for R13 (make ron_tb CORNER=ss_cold, recorded at commit 4b1f70f; the bench is now named
+taptree_ron_tb; code 16; codes 0, 15 and 31 agree within a few ohm):
 
 | tap voltage (V) | 0.60 | 0.70 | 0.80 | 0.85 | 0.90 | 1.00 | 1.10 | 1.20 |
 |---|---|---|---|---|---|---|---|---|
@@ -439,6 +439,42 @@ CORNER=ss_cold at 4b1f70f gives it again. The bench prints only its worst point,
 commit of the run behind the other points is not recorded. With the widened n gates, make
 ron_tb CORNER=ss_cold at commit 1dda17b gives 6.89 kOhm at 0.925 V (code 31) as the worst
 over codes 0, 15, 16 and 31.
+
+### Every code carry overshoots by about 3 LSB (R20)
+The design review measured a glitch at every code carry that no bench printed. The glitch
+bench (bench/glitch.sp, rigtap/glitch.py) now prints it at every corner, trim 15, nominal
+devices, extracted core: the code steps 15 -> 16 -> 15 and 7 -> 8 -> 7, once with every bit
+on one edge and once with the bits below the carry's bit 0.5 ns late, one 300 ns slot a
+code (`signoff sim signoff/rigtap.toml glitch --corner C --samples 0` at commit 8f7124b;
+the CI run at GLITCH_COMMIT gives the same figures):
+
+| carry, worse direction | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| 15 <-> 16 on one edge: peak mV / impulse mV ns / settle ns | 41.7 / 585 / 31.3 | 49.4 / 878 / 39.6 | 50.7 / 783 / 37.9 | 41.2 / 490 / 26.5 | 48.1 / 467 / 23.8 |
+| 15 <-> 16, lower bits 0.5 ns late | 55.4 / 850 / 40.0 | 61.0 / 1093 / 43.7 | 63.1 / 1006 / 47.5 | 56.4 / 688 / 32.6 | 65.9 / 756 / 34.2 |
+| 7 <-> 8 on one edge | 20.9 / 245 / 16.5 | 20.8 / 307 / 21.5 | 22.4 / 271 / 18.4 | 21.9 / 221 / 14.3 | 31.3 / 232 / 12.4 |
+| 7 <-> 8, lower bits 0.5 ns late | 32.2 / 336 / 22.1 | 28.7 / 404 / 24.3 | 32.0 / 371 / 24.8 | 32.0 / 282 / 17.0 | 41.6 / 287 / 19.2 |
+
+Cause: the bit drivers are equal at every level of the tree while level 0 drives about ten
+times the gate area of level 4, so the MSB level switches first and dacin heads for the far
+end (15 -> 16 passes near code 31, 16 -> 15 near code 0). Late lower bits leave the wrong
+code in place longer. The peak is largest on the rising carry at every corner; the impulse
+and the settling, on the falling carry with late lower bits at most corners. At ss_cold,
+8 -> 7 with late lower bits overshoots only 4.6 mV: there the late lower bits and bit 3
+nearly cancel.
+
+Fix: none in this circuit. The rows are printed with no limit, and the 6-bit tree's bit
+drivers, sized per level so that the levels switch together or the lower ones first, are
+judged against them. The impulse is defined as the area of the output's distance from the
+band between its levels before and after the step, so a clean step adds nothing; the design
+review's 620 / 906 / 510 mV ns took the area of |out - final| from the edge and reads about
+5 % higher.
+
+Checks of the bench: with 500 ns slots instead of 300 the tt figures moved by 0.07 mV
+(peak), 8.3 mV ns and 0.3 ns at most, and out is within 0.1 mV of its final level at each
+slot's end (the reference's hump after a carry peaks at 0.2..0.35 mV near 150 ns). A largest
+time step of 0.25 ns instead of 0.5 ns moved the worst peak at ff_hot by 0.16 mV and any
+peak by 0.56 mV at most; the bench keeps 0.5 ns.
 
 ## Drawn core
 
@@ -777,6 +813,31 @@ extracted core, nominal devices).
 
 ## Benches and tools
 
+### Benches ready for two modes
+Before the 6-bit mode changes the pins and every whole-circuit deck, each fact of the benches
+stands in one place:
+
+- bench/transfer.spice holds the pins' source impedance (`rpin`, 1 kOhm) and code edges
+  (`edge`, 200 ps), the integer-to-bit decoding (`.func bit(n, d)`) and the ideal transfer
+  function (`.func span(t)`, `.func level(k, t)`). bench/pins.spice wires the reference,
+  the trim pins and the code pins' resistors with them, and dut.spice and loops.spice
+  include it. bench/code_sel.spice drives the code pins from an integer (`alter vcodesel`
+  or a DC sweep of it) for linearity, the loop benches and span. rigtap.transfer reads
+  transfer.spice and evaluates the same expressions, so the posts judge a level by the lines
+  that drive the pins, and rigtap.model writes the Verilog-A model's code sources with the
+  same decoding. The levels that noise and power checked in their decks, with the LSB
+  formula typed out, are now checked by their posts.
+- The decks that lived in Python strings are plain decks in bench/ (span.sp, model_tree.sp,
+  model_outbuf.sp, model_core.sp, model_va.sp; trim_step.sp was one already), which their
+  command benches fill with .params. rigtap.ngspice writes the run deck, runs ngspice and
+  checks its log, for span, trim_step, model and rigtap.job alike.
+- The corners are the locked limits file's: rigtap.models reads them, and the Makefile and
+  rigtap.table take them from there.
+- The two on-resistance block benches are named for their blocks: taptree_ron_tb (was
+  ron_tb) and trimsel_ron_tb (was refbuf_ron_tb).
+
+Every figure stayed as it was: VALUES_CHECK
+
 ### Simulator traps
 
 #### ngspice refuses a meas on a noise analysis
@@ -833,6 +894,32 @@ up to 1 V off. A transient from a 1 us supply ramp at code 0 settles to 0.665942
 
 Result: the benches keep the default, and a change of stepping options needs the same check
 against a transient.
+
+#### Code pins at the supply node moved the DC levels by 1e-11 V
+bench/code_sel.spice first drove linearity's code pins at the supply node v(vdd), as the
+loop benches do, where linearity had them at the parameter {vdd}. At tt, trim 0, sample 1
+the 32 levels moved by up to 1e-11 V (a copy of CI's run deck at aece1e5, run by hand): the
+B-sources' dependence on vdd adds entries to the matrix, and the solver's last digits move.
+The printed figures were the same, but 400 linearity figures would each carry a small chance
+of a changed last digit. The pins' high level is now the including deck's `pin_high()`:
+{vdd} in linearity, v(vdd) in the loop benches and span, so that every deck solves the
+matrix it solved before. The decoding itself, `.func bit`, gave the same levels as the
+expression it replaced, bit for bit.
+
+#### A number passed through a .param can come back one unit in the last place off
+ngspice substitutes a .param into a line as 16-digit text, which its number reader then
+reads again: 1.002e-07 came back 1.3e-23 off and 0.675 1.1e-16 off, while 0.9, 1k, 200p,
+1.125 and 562.046 came back exact (a deck of sources, literal against .param). The model's
+block decks, which Python wrote with literal numbers, now take their times, levels and source
+resistance as .params. The model bench at tt printed every figure as before (below); the
+Verilog-A model's code sources and its fitted card still come as literal text, in the run's
+stimulus file that rigtap.model writes beside the deck.
+
+#### A bench deck run from Python wrote its files where ngspice ran
+A command bench's deck includes bench/dut.spice and the netlists by paths from the project's
+root, so ngspice runs there, and its wrdata files would land in the root. Each such deck
+starts its control section with `cd $inputdir`, the folder of the run deck that Python wrote;
+under the sign-off the run folder is already the current one.
 
 #### In the control language `$k > 0` is a redirection
 In the noise deck, `$k > 0` in the control language is an output redirection, not a
@@ -922,6 +1009,15 @@ the post and its tests share.
 noise_codes first set `.param trim=15` in its own deck, which came after the job's header
 and won over its `--trim`: a run named trim 8 simulated trim 15. The deck has no trim of its
 own now, and its cases record the trim they ran.
+
+#### The trim tool picked a die with a stuck trim bit without a word
+`python3 -m rigtap.trim` took the code whose span lay nearest the target and assumed no
+direction, so a die with trim bit 3 stuck (codes 8..15 reading like 0..7) was trimmed to a
+code that its spans only seemed to offer. The tool now checks that the span rises with the
+trim code, and a die whose spans do not is flagged with its own exit status, 4, and a
+message naming the codes, while the nearest code is still printed
+(tests/cases/trim/stuck_bit3_at_0.csv and _at_1.csv, a swapped pair of bits and a falling
+die). It also reads 6-bit readings, trim,v0,v63, scaling V63 - V0 by 62/63 to the 5-bit span.
 
 ### The main job and make datasheet (R32)
 
