@@ -6,7 +6,12 @@ Rigtap core alone: all 32 codes DC and full-scale code steps, ends at 0.665 V an
 .include ../../netlist/outbuf.spice
 
 .param vtop=1.150 vbot=0.665 rsrc=200 tr=200p
-.param b0=0 b1=0 b2=0 b3=0 b4=0 tstep=1
+.csparam vtop_v={vtop}
+.csparam vbot_v={vbot}
+* code bits from the integer, by the whole-circuit benches' decoding
+.include ../transfer.spice
+.param code=0 tstep=1
+.param b0={bit(code,1)} b1={bit(code,2)} b2={bit(code,4)} b3={bit(code,8)} b4={bit(code,16)}
 
 * force: ends held like the reference buffer, source resistance plus 5 pF reservoir
 vsup vdd 0 {vdd}
@@ -64,16 +69,7 @@ alterparam tstep = 0
 let errmax = 0
 let k = 0
 while k < 32
-  let c0 = k - 2*floor(k/2)
-  let c1 = floor(k/2) - 2*floor(k/4)
-  let c2 = floor(k/4) - 2*floor(k/8)
-  let c3 = floor(k/8) - 2*floor(k/16)
-  let c4 = floor(k/16)
-  alterparam b0 = $&c0
-  alterparam b1 = $&c1
-  alterparam b2 = $&c2
-  alterparam b3 = $&c3
-  alterparam b4 = $&c4
+  alterparam code = $&k
   reset
   op
   let ideal = v(rb) + (k/32)*(v(rt) - v(rb))
@@ -83,17 +79,13 @@ while k < 32
   end
   let k = k + 1
 end
-* one LSB is 485 mV / 32 = 15.16 mV
-let errlsb = errmax/0.01515625
+* one segment of the string between its ends: 485 mV / 32 = 15.16 mV
+let errlsb = errmax/((vtop_v - vbot_v)/32)
 echo "dc_err_max_lsb = $&errlsb"
 destroy all
 
 * full-scale steps
-alterparam b0 = 0
-alterparam b1 = 0
-alterparam b2 = 0
-alterparam b3 = 0
-alterparam b4 = 0
+alterparam code = 0
 alterparam tstep = 1
 reset
 tran 10p 210n 0 20p

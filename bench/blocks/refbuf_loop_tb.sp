@@ -7,10 +7,12 @@
 
 
 .param trim=8
-.param tb0={trim-2*floor(trim/2)}
-.param tb1={floor(trim/2)-2*floor(trim/4)}
-.param tb2={floor(trim/4)-2*floor(trim/8)}
-.param tb3={floor(trim/8)}
+* trim bits from the integer, by the whole-circuit benches' decoding
+.include ../transfer.spice
+.param tb0={bit(trim,1)}
+.param tb1={bit(trim,2)}
+.param tb2={bit(trim,4)}
+.param tb3={bit(trim,8)}
 
 * force
 vsup vdd 0 {vdd}

@@ -7,10 +7,16 @@
 
 
 .param trim=15
-.param tb0={trim-2*floor(trim/2)}
-.param tb1={floor(trim/2)-2*floor(trim/4)}
-.param tb2={floor(trim/4)-2*floor(trim/8)}
-.param tb3={floor(trim/8)}
+* trim bits from the integer, by the whole-circuit benches' decoding
+.include ../transfer.spice
+.param tb0={bit(trim,1)}
+.param tb1={bit(trim,2)}
+.param tb2={bit(trim,4)}
+.param tb3={bit(trim,8)}
+* the ideal span and the string's ends, taps 32 and 0 of the transfer function
+.csparam s_ideal={span(trim)}
+.csparam rt_ideal={level(32,trim)}
+.csparam rb_ideal={level(0,trim)}
 
 * force
 vsup vdd 0 {vdd}
@@ -50,9 +56,10 @@ foreach t 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam trim=$t
   reset
   op
-  let s = 0.330 + $t*0.140/15
-  let rtx = 0.9 + 16.5*s/31
-  let rbx = 0.9 - 15.5*s/31
+  * the ideal span and string ends of this trim code (the csparams of the transfer function)
+  let s = s_ideal
+  let rtx = rt_ideal
+  let rbx = rb_ideal
   let spanerr = 100*((v(rt) - v(rb))*31/32 - s)/s
   let rterr = 1000*(v(rt) - rtx)
   let rberr = 1000*(v(rb) - rbx)

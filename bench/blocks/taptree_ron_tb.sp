@@ -2,7 +2,10 @@ Rigtap tap tree on-resistance sweep, whole path, all taps at one level
 .include models.spice
 .include ../../netlist/taptree.spice
 
-.param b0=0 b1=0 b2=0 b3=0 b4=0
+* code bits from the integer, by the whole-circuit benches' decoding
+.include ../transfer.spice
+.param code=0
+.param b0={bit(code,1)} b1={bit(code,2)} b2={bit(code,4)} b3={bit(code,8)} b4={bit(code,16)}
 
 * force
 vsup vdd 0 {vdd}
@@ -30,16 +33,7 @@ let worst_v = 0
 let worst_code = 0
 foreach code 0 15 16 31
   let c = $code
-  let b0 = floor(c) - 2*floor(c/2)
-  let b1 = floor(c/2) - 2*floor(c/4)
-  let b2 = floor(c/4) - 2*floor(c/8)
-  let b3 = floor(c/8) - 2*floor(c/16)
-  let b4 = floor(c/16)
-  alterparam b0 = $&b0
-  alterparam b1 = $&b1
-  alterparam b2 = $&b2
-  alterparam b3 = $&b3
-  alterparam b4 = $&b4
+  alterparam code = $code
   reset
   let v = 0.6
   while v < 1.2001
@@ -61,11 +55,7 @@ echo "ron_max_code = $&worst_code"
 
 * dacin capacitance at code 16, taps at 0.9 V: the switches' own at 50 GHz (the on
 * switch isolates the rest), the whole selected path at 1 MHz
-alterparam b0 = 0
-alterparam b1 = 0
-alterparam b2 = 0
-alterparam b3 = 0
-alterparam b4 = 1
+alterparam code = 16
 reset
 alter vtap dc = 0.9
 alter vout dc = 0.9

@@ -831,6 +831,10 @@ stands in one place:
   model_outbuf.sp, model_core.sp, model_va.sp; trim_step.sp was one already), which their
   command benches fill with .params. rigtap.ngspice writes the run deck, runs ngspice and
   checks its log, for span, trim_step, model and rigtap.job alike.
+- The block benches that set trim or code bits (refbuf_tb, refbuf_loop_tb, core_tb,
+  taptree_ron_tb) decode them with the same `bit()`, and refbuf_tb takes its ideal span and
+  string ends from `span()` and `level()`; `make NAME CORNER=tt` for the four gave the same
+  figures before and after, every printed line (at commit 4800b69 and after it).
 - The corners are the locked limits file's: rigtap.models reads them, and the Makefile and
   rigtap.table take them from there.
 - The two on-resistance block benches are named for their blocks: taptree_ron_tb (was
