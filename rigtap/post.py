@@ -441,26 +441,15 @@ def main(argv):
         raise SystemExit("usage: python3 -m rigtap.post settle|core_step|startup|headroom|linearity|function|noise|noise_codes|power|loop|psrr ...")
     folder = run_dir()
     kind = argv[1]
-    if kind == "settle":
-        figures = settle_figures(folder)
+    simple = {"settle": settle_figures, "core_step": core_step_figures, "headroom": headroom_figures,
+              "linearity": linearity_figures, "function": function_figures, "noise": noise_figures,
+              "power": power_figures, "noise_codes": noise_codes_figures}
+    if kind in simple:
+        figures = simple[kind](folder)
     elif kind == "startup":
         figures, problems = startup_figures(folder)
         for problem in problems:
             print(f"not ready: {problem}")
-    elif kind == "core_step":
-        figures = core_step_figures(folder)
-    elif kind == "headroom":
-        figures = headroom_figures(folder)
-    elif kind == "linearity":
-        figures = linearity_figures(folder)
-    elif kind == "function":
-        figures = function_figures(folder)
-    elif kind == "noise":
-        figures = noise_figures(folder)
-    elif kind == "power":
-        figures = power_figures(folder)
-    elif kind == "noise_codes":
-        figures = noise_codes_figures(folder)
     elif kind == "psrr":
         if len(argv) < 3:
             raise SystemExit("usage: python3 -m rigtap.post psrr PART[,PART...]...")

@@ -223,33 +223,22 @@ def test_a_missing_file_raises(tmp_path, name):
         glitch.folder_figures(tmp_path)
 
 
-@pytest.mark.parametrize("garble", [
-    lambda text: text.replace("time v(out)", "time v(dacin)"),
-    lambda text: text.replace("\n1.", "\nx.", 1),
-    lambda text: "\n".join(text.split("\n")[:-200]),
-    lambda text: "\n".join(text.split("\n")[:3]),
-    lambda text: text.replace("\n", " 0.9\n", 5),
+@pytest.mark.parametrize("name, garble", [
+    ("glitch.dat", lambda text: text.replace("time v(out)", "time v(dacin)")),
+    ("glitch.dat", lambda text: text.replace("\n1.", "\nx.", 1)),
+    ("glitch.dat", lambda text: "\n".join(text.split("\n")[:-200])),
+    ("glitch.dat", lambda text: "\n".join(text.split("\n")[:3])),
+    ("glitch.dat", lambda text: text.replace("\n", " 0.9\n", 5)),
+    ("glitch.edges", lambda text: text.replace("up16_edge ", "up16_edge x")),
+    ("glitch.edges", lambda text: text.replace("slot ", "slot 1 2 ")),
+    ("glitch.edges", lambda text: text.replace("trim", "trim\n")),
+    ("glitch.edges", lambda text: ""),
+    ("glitch.edges", lambda text: "\n".join(line for line in text.split("\n") if not line.startswith("end"))),
 ])
-def test_a_garbled_or_short_record_raises(tmp_path, garble):
+def test_a_garbled_or_short_record_or_edges_file_raises(tmp_path, name, garble):
     time, value, times = deck_wave()
     write_run(tmp_path, time[::4], value[::4], times)
-    path = tmp_path / "glitch.dat"
-    path.write_text(garble(path.read_text()))
-    with pytest.raises(ValueError):
-        glitch.folder_figures(tmp_path)
-
-
-@pytest.mark.parametrize("garble", [
-    lambda text: text.replace("up16_edge ", "up16_edge x"),
-    lambda text: text.replace("slot ", "slot 1 2 "),
-    lambda text: text.replace("trim", "trim\n"),
-    lambda text: "",
-    lambda text: "\n".join(line for line in text.split("\n") if not line.startswith("end")),
-])
-def test_a_garbled_edges_file_raises(tmp_path, garble):
-    time, value, times = deck_wave()
-    write_run(tmp_path, time[::4], value[::4], times)
-    path = tmp_path / "glitch.edges"
+    path = tmp_path / name
     path.write_text(garble(path.read_text()))
     with pytest.raises(ValueError):
         glitch.folder_figures(tmp_path)

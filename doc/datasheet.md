@@ -45,7 +45,8 @@ moves it is mismatch in the ladder, the string and the amplifiers. At trim code 
 trim (design value 404.7 mV), it lay -0.9..3.2 % about a 400 mV target over corners and ten
 mismatch samples (rows span_*_untrimmed below), within about 2 % of the design value. The
 tester's trim takes that out together with the die's own K'vco/Kvco, and the trimmed span
-stays within 1.31 % of its target at every corner.
+stays within 1.31 % of its target at every corner (1.30 % at worst: span_440 at ss_hot,
+sample 6, in the CI run that the Characteristics table comes from).
 
 ![levels and DNL/INL](levels.png)
 
@@ -254,8 +255,11 @@ a2f0ff1, the core extracted:
 | ff_hot | 0.91 | 329.8 | 468.9 | 1.62 | 43.1 | 30.3 | 0.55 | 15.4 / 14.1 | 20.1 / 18.1 |
 
 The full-scale fall, 31 -> 0, is the slowest of the model's 992 code transitions at every
-corner; its settling time is the row model_worst, in Characteristics above and by corner
-in the README's Results.
+corner; its settling time in that sweep is the row model_worst, in Characteristics above and
+by corner in the README's Results. It reads 0.07 to 0.09 ns longer than the model's fall in
+the table above (32.57 against 32.5 ns at ss_hot, 22.09 against 22.0 ns at ff_cold, in the
+same run): the sweep takes a larger time step, 0.173 ns against 0.0873 ns, and the
+difference was not traced further.
 
 ## Layout
 

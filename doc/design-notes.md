@@ -113,7 +113,9 @@ three core-supply attempts from `signoff sim` psrr and settle runs at 11f9505 (t
   0.58 us before), within the 2 us that the tester waits. A first sizing for 0.5 pC (10 pF)
   was twice the area it needs.
 - Set aside for the core: the same for the core's vdd pin, at the top level, was tried
-  three times and is not in the design. The core cannot change here, and its one vdd pin
+  with four filters and is not in the design (the last two are two of the three attempts
+  that signoff/pending records for the 1 MHz row; the third is the cascode-compensated
+  circuit). The core cannot change here, and its one vdd pin
   feeds both the bit drivers and the wells, so a code step's gate charge (2 to 2.3 pC full
   scale) comes from the filter's capacitor, and its droop steps the wells and kicks rt and
   rb. 100 kOhm with 20 pF pushed the rt kick to 7.3 mV and the rise at ff_hot from 14.1 to
