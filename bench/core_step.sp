@@ -2,7 +2,8 @@
 .include netlist/core.spice
 .include netlist/bias.spice
 .include netlist/outbuf.spice
-.param rsrc=200 tr=200p trise=20n tfall=220n tend=420n
+.include bench/transfer.spice
+.param rsrc=200 trise=20n tfall=220n tend=420n
 .csparam trise={trise}
 .csparam tfall={tfall}
 .csparam tend={tend}
@@ -19,13 +20,13 @@ Rrb rb_src rb {rsrc}
 Xcrt rt 0 sky130_fd_pr__cap_mim_m3_1 w=92 l=92
 Xcrb rb 0 sky130_fd_pr__cap_mim_m3_1 w=92 l=92
 
-* code pins through 1 kOhm: all bits rise at trise and fall at tfall, 200 ps edges
-Vc c_src 0 PWL(0 0 {trise} 0 {trise+tr} {vdd} {tfall} {vdd} {tfall+tr} 0)
-Rc0 c_src code0 1k
-Rc1 c_src code1 1k
-Rc2 c_src code2 1k
-Rc3 c_src code3 1k
-Rc4 c_src code4 1k
+* code pins through 1 kOhm: all bits rise at trise and fall at tfall, edges of {edge}
+Vc c_src 0 PWL(0 0 {trise} 0 {trise+edge} {vdd} {tfall} {vdd} {tfall+edge} 0)
+Rc0 c_src code0 {rpin}
+Rc1 c_src code1 {rpin}
+Rc2 c_src code2 {rpin}
+Rc3 c_src code3 {rpin}
+Rc4 c_src code4 {rpin}
 
 * the drawn core
 Xcore vdd 0 rt rb ctr code0 code1 code2 code3 code4 dacin core

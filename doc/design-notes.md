@@ -833,6 +833,9 @@ stands in one place:
   model_outbuf.sp, model_core.sp, model_va.sp; trim_step.sp was one already), which their
   command benches fill with .params. rigtap.ngspice writes the run deck, runs ngspice and
   checks its log, for span, trim_step, model and rigtap.job alike.
+- core_step, the core's own bench, takes its pins' impedance and edges from there too
+  (`signoff sim signoff/rigtap_core.toml core_step --corner ss_cold`, where core_settle has
+  the least margin, printed the same figures as the CI run at aece1e5).
 - The block benches that set trim or code bits (refbuf_tb, refbuf_loop_tb, core_tb,
   taptree_ron_tb) decode them with the same `bit()`, and refbuf_tb takes its ideal span and
   string ends from `span()` and `level()`; `make NAME CORNER=tt` for the four gave the same
