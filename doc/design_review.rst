@@ -257,7 +257,7 @@ it.
      - glitch bench: peak, impulse and time to the band at the major carries, all bits on one
        edge and the lower bits 0.5 ns late
      - Measured, open. The glitch bench (printed rows ``glitch_*`` at every corner, trim 15,
-       nominal devices, extracted core; ``bash .ci/run`` on a clean clone at GLITCH_COMMIT) gives
+       nominal devices, extracted core; ``bash .ci/run`` on a clean clone at eb0a202) gives
        at 15 -> 16 with every bit on one edge 41.7 / 49.4 / 50.7 / 41.2 / 48.1 mV of
        overshoot (tt / ss_cold / ss_hot / ff_cold / ff_hot), 467..878 mV ns and 23.8..39.6 ns
        to the 5 mV band; with the lower bits 0.5 ns late 55.4..65.9 mV, 688..1093 mV ns and
@@ -426,4 +426,13 @@ it.
        with the signed trimsel: the megaohm filters on the amplifiers' sink gates and trimsel's
        local supply slow the solver's gmin stepping. The cut of the DC points goes with the
        benches' rework for two modes.
+       The rework kept every figure (values-a2f0ff1.csv and values-eb0a202.csv in doc/runs
+       differ only by the new glitch rows), so it changed no solver option; it cut the span
+       bench, whose hot corners now take their cold twins' tester readings (the same process,
+       sample and cells): ``bash .ci/run`` on a clean clone at commit eb0a202 took 2957 s and
+       19,424 core-seconds, span 4534 against 5654 at aece1e5 and the new glitch bench 351.
+       The runs that did not change took 10 % longer than at aece1e5 (machine load); at the
+       same speed the total is about 17,600, 7 % under aece1e5's 18,853. Still open: CI is
+       over its 30-minute aim, and the DC points' cost goes with the 6-bit mode, whose levels
+       are signed anew (design notes, "CI after the benches' rework").
 

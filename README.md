@@ -58,13 +58,16 @@ transmission gates, so the project has no Icarus reset test and no OpenROAD run.
 
 ## Results
 
-The table comes from `bash .ci/run` on a clean clone at commit a2f0ff1 with an empty HOME.
-Its `signoff run signoff/rigtap.toml` simulates the core (string, tap tree and bit drivers)
-as its extracted layout (capacitance only, fingers merged by `make extract`) and the other
-blocks as their schematics with the wire estimates between blocks. It exited 0 after 3209 s
-on 8 cores, with rigtap.toml SIGNOFF OPEN (only the pending rows fail) and rigtap_core.toml
-SIGNOFF PASS. A clone with nothing beside it has no lock to compare (lock N/A there);
-`signoff lock` in the work tree passes.
+The table comes from `bash .ci/run` on a clean clone at commit eb0a202 with an empty HOME
+and a read-only copy of the project's shared documents and lock beside it. Its `signoff run
+signoff/rigtap.toml` simulates the core (string, tap tree and bit drivers) as its extracted
+layout (capacitance only, fingers merged by `make extract`) and the other blocks as their
+schematics with the wire estimates between blocks. It exited 0 after 2957 s on 8 cores,
+with rigtap.toml SIGNOFF OPEN (only the pending rows fail), rigtap_core.toml SIGNOFF PASS,
+and the lock compared and passed in both. Every figure of every row, at every corner, trim
+code and sample, is the one that the CI run at commit a2f0ff1 gave (doc/runs/values-a2f0ff1.csv
+and values-eb0a202.csv differ only by the glitch rows, which are new); the circuit is the
+same, and the benches were reworked in between (design notes, "Benches ready for two modes").
 
 Each cell is the range over trim codes 0 and 15 where a row asks for both, over codes 0, 16
 and 31 where a bench takes the worst of them (the loops, supply rejection), and over ten
@@ -127,6 +130,21 @@ from the run's `spec/values.csv`.
 | trim_write_settle: printed: V31 - V0 within 0.47 mV of its settled value, worst of the writes 0 -> 15, 15 -> 0, 7 -> 8 | <= 2 us | 0.726 | 1.02 | - | 0.535 | - |
 | trim_sweep_error: printed: V31 - V0 read 2 us after each write of a trim sweep 0..15, against the settled span | -0.47..0.47 mV | -0.0523 | -0.0545 | - | -0.0510 | - |
 | trim_sweep_code: printed: trim code picked from the 2 us readings against the settled ones, targets 360, 400, 440 mV | <= 0 codes | 0 | 0 | - | 0 | - |
+| glitch_peak: printed: largest overshoot past the final level, worst of 15 <-> 16 and 7 <-> 8, bits on one edge or the lower bits 0.5 ns late | printed mV | 55.4 | 61.0 | 63.1 | 56.4 | 65.9 |
+| glitch_impulse: printed: area of out beyond the band between the initial and final levels, worst of 15 <-> 16 and 7 <-> 8, bits on one edge or the lower bits 0.5 ns late | printed mV ns | 850 | 1093 | 1006 | 688 | 756 |
+| glitch_settle: printed: time from the first bit edge until out stays within 5 mV of the final level, worst of 15 <-> 16 and 7 <-> 8, bits on one edge or the lower bits 0.5 ns late | printed ns | 40.0 | 43.7 | 47.5 | 32.6 | 34.2 |
+| glitch_c16_edge_peak: printed: largest overshoot past the final level, worse direction of 15 <-> 16, every bit on one edge | printed mV | 41.7 | 49.4 | 50.7 | 41.2 | 48.1 |
+| glitch_c16_late_peak: printed: largest overshoot past the final level, worse direction of 15 <-> 16, the lower bits 0.5 ns late | printed mV | 55.4 | 61.0 | 63.1 | 56.4 | 65.9 |
+| glitch_c16_edge_impulse: printed: area of out beyond the band between the initial and final levels, worse direction of 15 <-> 16, every bit on one edge | printed mV ns | 585 | 878 | 782 | 490 | 467 |
+| glitch_c16_late_impulse: printed: area of out beyond the band between the initial and final levels, worse direction of 15 <-> 16, the lower bits 0.5 ns late | printed mV ns | 850 | 1093 | 1006 | 688 | 756 |
+| glitch_c16_edge_settle: printed: time from the first bit edge until out stays within 5 mV of the final level, worse direction of 15 <-> 16, every bit on one edge | printed ns | 31.3 | 39.6 | 37.9 | 26.5 | 23.8 |
+| glitch_c16_late_settle: printed: time from the first bit edge until out stays within 5 mV of the final level, worse direction of 15 <-> 16, the lower bits 0.5 ns late | printed ns | 40.0 | 43.7 | 47.5 | 32.6 | 34.2 |
+| glitch_c8_edge_peak: printed: largest overshoot past the final level, worse direction of 7 <-> 8, every bit on one edge | printed mV | 20.9 | 20.8 | 22.4 | 21.9 | 31.3 |
+| glitch_c8_late_peak: printed: largest overshoot past the final level, worse direction of 7 <-> 8, the lower bits 0.5 ns late | printed mV | 32.2 | 28.7 | 31.9 | 32.0 | 41.6 |
+| glitch_c8_edge_impulse: printed: area of out beyond the band between the initial and final levels, worse direction of 7 <-> 8, every bit on one edge | printed mV ns | 245 | 307 | 271 | 221 | 232 |
+| glitch_c8_late_impulse: printed: area of out beyond the band between the initial and final levels, worse direction of 7 <-> 8, the lower bits 0.5 ns late | printed mV ns | 336 | 404 | 371 | 282 | 287 |
+| glitch_c8_edge_settle: printed: time from the first bit edge until out stays within 5 mV of the final level, worse direction of 7 <-> 8, every bit on one edge | printed ns | 16.5 | 21.5 | 18.4 | 14.3 | 12.4 |
+| glitch_c8_late_settle: printed: time from the first bit edge until out stays within 5 mV of the final level, worse direction of 7 <-> 8, the lower bits 0.5 ns late | printed ns | 22.1 | 24.3 | 24.8 | 17.0 | 19.2 |
 
 Not printed by these runs: settle6_rise, settle6_fall, dnl6_max, dnl6_min, inl6_max, inl6_min, function6_tt, function6, model6_rise, model6_fall, model6_worst, phase_function_tt, phase_function, phase_settle.
 
@@ -151,7 +169,7 @@ datasheet gives the same figures as min, typical and max.
 
 The core is 105.67 x 94.05 um (9938 um2), drawn by `layout/core.py` from unit devices that
 the kit's Magic generators write. `signoff run signoff/rigtap_core.toml` in the CI run at
-commit a2f0ff1: SIGNOFF PASS, with zero DRC errors (KLayout deck and Magic), LVS matched, the
+commit eb0a202 (the same figures as at a2f0ff1): SIGNOFF PASS, with zero DRC errors (KLayout deck and Magic), LVS matched, the
 core's own settling row core_settle met on the extracted netlist (dacin within 1 mV after a
 full-scale code step, worse direction, loaded by the real output buffer, which the real bias
 cell feeds; at most 20 ns):
@@ -207,11 +225,13 @@ sign-off; `make datasheet` reruns the benches behind the datasheet's curves thro
 CI does not run it). CI runs `bash .ci/run`: it installs what is missing, builds
 the layout and its extraction, runs `make test`, runs `signoff run` on both configurations
 side by side (the core's on one core, the whole circuit's on the others) and prints
-`signoff/pending`. On a clean clone at commit a2f0ff1 it took 3209 s on 8 cores and about
-21,200 core-seconds, over the 30 minutes that CI aims at. The second cut of the reference
-amplifiers made every whole-circuit DC point about 1.7 times as costly (linearity 9510 and
-span 6296 core-seconds, against 4546 and 3091 at 509046e, where CI took 1761 s). The design
-notes give the CPU of each bench ("CI's CPU", with "CI took 3209 s after the second cut").
+`signoff/pending`. On a clean clone at commit eb0a202 it took 2957 s on 8 cores and 19,424
+core-seconds, over the 30 minutes that CI aims at: the second cut of the reference
+amplifiers made every whole-circuit DC point about 1.7 times as costly (linearity 8527
+core-seconds, against 4546 at 509046e, where CI took 1761 s). The span bench's hot corners
+now take their cold twins' tester readings (span 4534 core-seconds, 5654 at aece1e5), and
+the glitch bench adds 351. The design notes give the CPU of each bench ("CI's CPU", with
+"CI after the benches' rework").
 
 ## Tools
 

@@ -56,9 +56,10 @@ Over the specification's corners: tt (1.8 V, 27 C); ss at 1.62 V, -20 C and 85 C
 resistors and capacitors; ff at 1.98 V, -20 C and 85 C with low ones. Min and max take
 every corner, trim codes 0 and 15 where a row names them, and ten fixed-seed mismatch
 samples where a row has them (DNL, INL, span, headroom); typ is the median at tt. The
-figures come from `bash .ci/run` on a clean clone at commit a2f0ff1, whose `signoff run
+figures come from `bash .ci/run` on a clean clone at commit eb0a202, whose `signoff run
 signoff/rigtap.toml` is the sign-off: the core as its extracted layout (capacitance only),
-the other blocks as schematics with wire estimates between blocks.
+the other blocks as schematics with wire estimates between blocks. Every figure but the
+glitch rows' is the one that the CI run at commit a2f0ff1, the same circuit, gave.
 
 The rows of the 6-bit mode and of the phase steps are not built yet, so they have no
 figure and are listed under the table.
@@ -123,6 +124,21 @@ Supply rejection at 1 MHz misses the project's 30 dB row (see "Dynamic behaviour
 | trim_write_settle: printed: V31 - V0 within 0.47 mV of its settled value, worst of the writes 0 -> 15, 15 -> 0, 7 -> 8 | <= 2 us | 0.535 | 0.726 | 1.02 |
 | trim_sweep_error: printed: V31 - V0 read 2 us after each write of a trim sweep 0..15, against the settled span | -0.47..0.47 mV | -0.0545 | -0.0523 | -0.0510 |
 | trim_sweep_code: printed: trim code picked from the 2 us readings against the settled ones, targets 360, 400, 440 mV | <= 0 codes | 0 | 0 | 0 |
+| glitch_peak: printed: largest overshoot past the final level, worst of 15 <-> 16 and 7 <-> 8, bits on one edge or the lower bits 0.5 ns late | printed mV | 55.4 | 55.4 | 65.9 |
+| glitch_impulse: printed: area of out beyond the band between the initial and final levels, worst of 15 <-> 16 and 7 <-> 8, bits on one edge or the lower bits 0.5 ns late | printed mV ns | 688 | 850 | 1093 |
+| glitch_settle: printed: time from the first bit edge until out stays within 5 mV of the final level, worst of 15 <-> 16 and 7 <-> 8, bits on one edge or the lower bits 0.5 ns late | printed ns | 32.6 | 40.0 | 47.5 |
+| glitch_c16_edge_peak: printed: largest overshoot past the final level, worse direction of 15 <-> 16, every bit on one edge | printed mV | 41.2 | 41.7 | 50.7 |
+| glitch_c16_late_peak: printed: largest overshoot past the final level, worse direction of 15 <-> 16, the lower bits 0.5 ns late | printed mV | 55.4 | 55.4 | 65.9 |
+| glitch_c16_edge_impulse: printed: area of out beyond the band between the initial and final levels, worse direction of 15 <-> 16, every bit on one edge | printed mV ns | 467 | 585 | 878 |
+| glitch_c16_late_impulse: printed: area of out beyond the band between the initial and final levels, worse direction of 15 <-> 16, the lower bits 0.5 ns late | printed mV ns | 688 | 850 | 1093 |
+| glitch_c16_edge_settle: printed: time from the first bit edge until out stays within 5 mV of the final level, worse direction of 15 <-> 16, every bit on one edge | printed ns | 23.8 | 31.3 | 39.6 |
+| glitch_c16_late_settle: printed: time from the first bit edge until out stays within 5 mV of the final level, worse direction of 15 <-> 16, the lower bits 0.5 ns late | printed ns | 32.6 | 40.0 | 47.5 |
+| glitch_c8_edge_peak: printed: largest overshoot past the final level, worse direction of 7 <-> 8, every bit on one edge | printed mV | 20.8 | 20.9 | 31.3 |
+| glitch_c8_late_peak: printed: largest overshoot past the final level, worse direction of 7 <-> 8, the lower bits 0.5 ns late | printed mV | 28.7 | 32.2 | 41.6 |
+| glitch_c8_edge_impulse: printed: area of out beyond the band between the initial and final levels, worse direction of 7 <-> 8, every bit on one edge | printed mV ns | 221 | 245 | 307 |
+| glitch_c8_late_impulse: printed: area of out beyond the band between the initial and final levels, worse direction of 7 <-> 8, the lower bits 0.5 ns late | printed mV ns | 282 | 336 | 404 |
+| glitch_c8_edge_settle: printed: time from the first bit edge until out stays within 5 mV of the final level, worse direction of 7 <-> 8, every bit on one edge | printed ns | 12.4 | 16.5 | 21.5 |
+| glitch_c8_late_settle: printed: time from the first bit edge until out stays within 5 mV of the final level, worse direction of 7 <-> 8, the lower bits 0.5 ns late | printed ns | 17.0 | 22.1 | 24.8 |
 
 Not printed by these runs: settle6_rise, settle6_fall, dnl6_max, dnl6_min, inl6_max, inl6_min, function6_tt, function6, model6_rise, model6_fall, model6_worst, phase_function_tt, phase_function, phase_settle.
 
@@ -217,12 +233,14 @@ one 300 ns slot a code, and prints for each carry and each timing the worse dire
 - settling: from the middle of the first bit edge until out stays within 5 mV of its final
   value (ns).
 
-GLITCH_TABLE
-
-The rising carry has the larger peak at every corner; with the lower bits late the falling
-one settles last. The rows are printed, with no limit: the specification's settling rows
-hold (the full-scale steps settle in 41 ns or less), and a carry's glitch lasts about
-as long as a full-scale step.
+The rows glitch_* in Characteristics give each figure's min, typ and max over the corners,
+and the README's Results each corner's. At 15 -> 16 with every bit on one edge the output
+overshoots by 41 to 51 mV, about 3 LSB, and is within 5 mV after 24 to 40 ns; with the lower
+bits 0.5 ns late, by 55 to 66 mV, within 5 mV after 33 to 48 ns. The rising carry has the
+larger peak at every corner; with the lower bits late the falling one settles last at most
+corners. The rows are printed, with no limit. A carry settles within 5 mV in 48 ns or
+less, within the specification's 100 ns for a full-scale step, but for the first tens of
+ns the output stands about 3 LSB past the new code's level.
 
 The VCO port is characterised at 0.5 pF. With up to 0.7 pF every row holds: at 0.7 pF the
 fall hump at trim 15 is 2.09 mV at ff_hot (row 2.5 mV) and the output buffer keeps 72.1 deg.

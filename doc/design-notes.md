@@ -448,14 +448,11 @@ bench (bench/glitch.sp, rigtap/glitch.py) now prints it at every corner, trim 15
 devices, extracted core: the code steps 15 -> 16 -> 15 and 7 -> 8 -> 7, once with every bit
 on one edge and once with the bits below the carry's bit 0.5 ns late, one 300 ns slot a
 code (`signoff sim signoff/rigtap.toml glitch --corner C --samples 0` at commit 8f7124b;
-the CI run at GLITCH_COMMIT gives the same figures):
-
-| carry, worse direction | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|
-| 15 <-> 16 on one edge: peak mV / impulse mV ns / settle ns | 41.7 / 585 / 31.3 | 49.4 / 878 / 39.6 | 50.7 / 783 / 37.9 | 41.2 / 490 / 26.5 | 48.1 / 467 / 23.8 |
-| 15 <-> 16, lower bits 0.5 ns late | 55.4 / 850 / 40.0 | 61.0 / 1093 / 43.7 | 63.1 / 1006 / 47.5 | 56.4 / 688 / 32.6 | 65.9 / 756 / 34.2 |
-| 7 <-> 8 on one edge | 20.9 / 245 / 16.5 | 20.8 / 307 / 21.5 | 22.4 / 271 / 18.4 | 21.9 / 221 / 14.3 | 31.3 / 232 / 12.4 |
-| 7 <-> 8, lower bits 0.5 ns late | 32.2 / 336 / 22.1 | 28.7 / 404 / 24.3 | 32.0 / 371 / 24.8 | 32.0 / 282 / 17.0 | 41.6 / 287 / 19.2 |
+the CI run at eb0a202 gives the same figures, which the README's Results lists by
+corner as the rows glitch_*). At 15 -> 16 with every bit on one edge the output overshoots
+by 41.2..50.7 mV (about 3 LSB; 41.7 at tt), 467..878 mV ns, and enters the 5 mV band after
+23.8..39.6 ns; with the lower bits 0.5 ns late by 55.4..65.9 mV, 688..1093 mV ns, 32.6..47.5
+ns. 7 -> 8 overshoots by 20.8..31.3 mV on one edge and 28.7..41.6 mV late.
 
 Cause: the bit drivers are equal at every level of the tree while level 0 drives about ten
 times the gate area of level 4, so the MSB level switches first and dacin heads for the far
@@ -845,7 +842,14 @@ stands in one place:
 - The two on-resistance block benches are named for their blocks: taptree_ron_tb (was
   ron_tb) and trimsel_ron_tb (was refbuf_ron_tb).
 
-Every figure stayed as it was: VALUES_CHECK
+Every figure stayed as it was. While the benches were reworked, each bench was run at one
+corner (tt; headroom at ss_cold; linearity, span and headroom with two mismatch samples) and
+every figure that it printed was compared with the CI run at aece1e5, whose values are those
+of a2f0ff1: all were the same to the last printed digit, and linearity's levels files were
+the same byte for byte. Then `bash .ci/run` on a clean clone at commit eb0a202 gave every
+figure of every row, at every corner, trim code and sample, the same as the CI run at
+a2f0ff1: doc/runs/values-a2f0ff1.csv and doc/runs/values-eb0a202.csv differ only by the
+glitch rows, which are new (1,161 rows the same, 75 added).
 
 ### Simulator traps
 
@@ -1182,8 +1186,51 @@ refbuf and 64.4 s with the signed trimsel (`signoff sim` on copies of 476762e): 
 filters on the amplifiers' sink gates and trimsel's 800 kOhm local supply make every
 cold-start gmin stepping longer.
 
-Open: no solver option was tried on it here; the cut of the DC points goes with the
-benches' rework for two modes, and CI is over its 30-minute aim until then.
+Open: no solver option was tried on it here. The benches' rework for two modes kept every
+figure as it was, so it changed no solver option either (a stepping option moves the levels;
+"DC levels depend on the solver's path"); its cut is in the next subsection. The DC points'
+own cost stays until the 6-bit mode, whose levels are signed anew.
+
+### CI after the benches' rework
+`bash .ci/run` on a clean clone at commit eb0a202 took 2957 s and 19,424 core-seconds
+(`cpu-by-bench build/signoff/*` in the clone), against 2860 s and 18,853 at aece1e5, with
+the same figures. By bench, in core-seconds, aece1e5 then eb0a202:
+
+| bench | runs | aece1e5 | eb0a202 | what changed |
+|---|---|---|---|---|
+| linearity | 100 | 7939 | 8527 | nothing in its runs |
+| span | 50 | 5654 | 4534 | the hot corners take the cold corners' tester readings |
+| faults | 22 | 1294 | 1589 | nothing |
+| model | 5 | 784 | 985 | nothing in its runs |
+| trim_step | 3 | 637 | 734 | nothing |
+| function | 5 | 447 | 532 | nothing |
+| refbuf_loop | 5 | 414 | 400 | nothing |
+| core_step | 5 | 377 | 368 | nothing |
+| glitch | 5 | - | 351 | new |
+| headroom | 10 | 260 | 337 | nothing |
+| settle | 10 | 293 | 264 | nothing |
+| outbuf_loop | 5 | 251 | 248 | nothing |
+| startup | 5 | 191 | 191 | nothing |
+| psrr | 5 | 126 | 179 | nothing |
+| noise | 5 | 155 | 152 | one operating point fewer: the spectrum reuses the first |
+| power | 1 | 31 | 33 | nothing |
+| all | | 18,853 | 19,424 | |
+
+The span bench's tester readings at 1.8 V and 27 C depend on the process, the sample and the
+cells, and not on the corner: ss_cold and ss_hot (and ff_cold and ff_hot) read the same die,
+which the CI at aece1e5 showed with byte-identical readings files. A run now takes a
+sibling run's finished readings when their key, a hash of the header without its corner
+lines, the cells and the deck's files, is its own; signoff started each hot corner's run
+after its cold twin had finished those readings in 17 of the 20 cases here, and the other 3
+read the tester themselves.
+
+The benches whose runs did not change at all took 14,387 core-seconds here against 13,044
+at aece1e5, 10 % more for the same work: a run's seconds move with what runs beside it on
+the machine (the kit notes' "one linearity run took 37 s alone and 50 s with eight side by
+side"). At the same speed the total would be about 17,600 core-seconds, 7 % under aece1e5's:
+span about 4,100 (-27 %) and glitch about 320. CI stays over its 30-minute aim; the DC
+points' cost is the 6-bit mode's to cut.
+
 
 ## Crossed corners
 
