@@ -197,7 +197,7 @@ at typical (it draws and extracts the core first; about two minutes):
 
 It runs the function bench through `python3 -m rigtap.job` with nominal devices and prints
 what it measured, the worst |output - ideal| over the 32 codes and the code where it occurs
-(here on the clean clone of the CI run at a2f0ff1, with an empty HOME):
+(here on the clean clone of the CI run at eb0a202, with an empty HOME):
 
     function tt: err_lsb = 0.0529774, worst_code = 3
 
