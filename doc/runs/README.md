@@ -15,6 +15,10 @@ is its extracted layout and the other blocks are schematics.
 
 - values-a2f0ff1.csv: `bash .ci/run` on a clean clone at commit a2f0ff1, the reference
   amplifier's second cut, joined the same way.
+- values-eb0a202.csv: `bash .ci/run` on a clean clone at commit eb0a202, the benches reworked
+  for two modes on the same circuit, joined the same way. Apart from the glitch rows, which
+  are new, it holds the rows of values-a2f0ff1.csv line for line
+  (`diff <(grep -v '^glitch_' values-eb0a202.csv) values-a2f0ff1.csv` prints nothing).
 
 The design notes ("CI's CPU") give the largest move of each row between the first two, and
 "The second cut as signed" compares the last with them.
