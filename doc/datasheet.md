@@ -237,8 +237,8 @@ The rows glitch_* in Characteristics give each figure's min, typ and max over th
 and the README's Results each corner's. At 15 -> 16 with every bit on one edge the output
 overshoots by 41 to 51 mV, about 3 LSB, and is within 5 mV after 24 to 40 ns; with the lower
 bits 0.5 ns late, by 55 to 66 mV, within 5 mV after 33 to 48 ns. The rising carry has the
-larger peak at every corner; with the lower bits late the falling one settles last at most
-corners. The rows are printed, with no limit. A carry settles within 5 mV in 48 ns or
+larger peak at every corner; with the lower bits late, 16 -> 15 settles last at every
+corner. The rows are printed, with no limit. A carry settles within 5 mV in 48 ns or
 less, within the specification's 100 ns for a full-scale step, but for the first tens of
 ns the output stands about 3 LSB past the new code's level.
 

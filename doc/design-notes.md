@@ -457,8 +457,9 @@ ns. 7 -> 8 overshoots by 20.8..31.3 mV on one edge and 28.7..41.6 mV late.
 Cause: the bit drivers are equal at every level of the tree while level 0 drives about ten
 times the gate area of level 4, so the MSB level switches first and dacin heads for the far
 end (15 -> 16 passes near code 31, 16 -> 15 near code 0). Late lower bits leave the wrong
-code in place longer. The peak is largest on the rising carry at every corner; the impulse
-and the settling, on the falling carry with late lower bits at most corners. At ss_cold,
+code in place longer. The peak is largest on the rising carry at every corner; with late
+lower bits, 16 -> 15 settles last at every corner and has the larger impulse at three of the
+five (the post's "worse:" lines in the CI run at eb0a202). At ss_cold,
 8 -> 7 with late lower bits overshoots only 4.6 mV: there the late lower bits and bit 3
 nearly cancel.
 
