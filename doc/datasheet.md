@@ -234,7 +234,8 @@ one 300 ns slot a code, and prints for each carry and each timing the worse dire
   value (ns).
 
 The rows glitch_* in Characteristics give each figure's min, typ and max over the corners,
-and the README's Results each corner's. At 15 -> 16 with every bit on one edge the output
+and the README's Results each corner's (the CI run at commit eb0a202, nominal devices, the
+core extracted). At 15 -> 16 with every bit on one edge the output
 overshoots by 41 to 51 mV, about 3 LSB, and is within 5 mV after 24 to 40 ns; with the lower
 bits 0.5 ns late, by 55 to 66 mV, within 5 mV after 33 to 48 ns. The rising carry has the
 larger peak at every corner; with the lower bits late, 16 -> 15 settles last at every
