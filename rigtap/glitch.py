@@ -41,7 +41,7 @@ from .spiceio import check_converged, read_wrdata
 TOLERANCE = 5e-3        # the 5 mV band of settle
 BEFORE = 1e-9           # vi: this long before time zero
 END_GAP = 2e-9          # vf: this long before the next transition's first edge
-HALF_EDGE = 100e-12     # time zero is the middle of a 200 ps edge
+HALF_EDGE = transfer.EDGE / 2   # time zero is the middle of a code edge (bench/transfer.spice)
 # case name: (code before, code after)
 CASES = {
     "up16_edge": (15, 16), "down16_edge": (16, 15), "up16_late": (15, 16), "down16_late": (16, 15),
@@ -107,7 +107,7 @@ def case_figures(time, value, t_zero, t_end, direction, tolerance=TOLERANCE):
 
 def check_levels(name, vi, vf, codes, trim):
     """Raise unless vi and vf lie within one LSB of the ideal levels of the case's codes."""
-    lsb = transfer.span(trim) / 31
+    lsb = transfer.span(trim) / (transfer.CODES - 1)
     for what, measured, code in (("initial", vi, codes[0]), ("final", vf, codes[1])):
         ideal = transfer.level(code, trim)
         if not abs(measured - ideal) <= lsb:
