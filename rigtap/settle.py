@@ -51,7 +51,8 @@ def settling_time(time, value, t_edge, tolerance, t_end=None, hold=0.2, final=No
 
 
 def hump(time, value, t_edge, tolerance, t_end=None, turn=None, hold=0.2):
-    """Largest excursion from the final value after the waveform first enters the band.
+    """Largest excursion from the final value once the waveform, inside the band, first
+    turns back away from it.
 
     The final value is the one at t_end (default: the last sample). After the first
     entry into the band the error keeps shrinking for a while; the hump is the

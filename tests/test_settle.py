@@ -26,7 +26,7 @@ def test_never_settling_to_a_given_final_value_raises():
         settle.settling_time(time, value, 1e-6, 0.47e-3, final=0.5)
 
 
-# hump after the output first enters the band
+# hump: the largest excursion once the output, inside the band, first turns back away
 
 def second_order(time, t_edge, step, overshoot, period):
     """Underdamped step response whose first overshoot is `overshoot` of the step at period/2."""

@@ -119,8 +119,8 @@ from the run's `spec/values.csv`.
 | refamp_tail_headroom: reference amplifiers' tails VDS over vdsat, worst of both amplifiers and codes 0 and 31, trim 15 | >= 0 mV | - | 206..219 | - | - | - |
 | refamp_pair_headroom: reference amplifiers' input pairs VDS over vdsat, worst of both amplifiers and codes 0 and 31, trim 15 | >= 0 mV | - | 143..162 | - | - | - |
 | refamp_cascode_headroom: reference amplifiers' cascodes VDS over vdsat, worst of both amplifiers and codes 0 and 31, trim 15 | >= 0 mV | - | 243..264 | - | - | - |
-| settle_rise_hump: code 0 to 31: largest excursion from the final value after the output first enters the 5 mV band | <= 2.5 mV (stretch <= 1.25 mV) | 0.503..0.719 | 0.478..0.675 | 0.494..0.674 | 0.535..0.805 | 0.532..0.798 |
-| settle_fall_hump: code 31 to 0: largest excursion from the final value after the output first enters the 5 mV band | <= 2.5 mV (stretch <= 1.25 mV) | 0.669..0.961 | 0.532..0.765 | 0.509..0.738 | 0.869..1.22 | 0.794..1.14 |
+| settle_rise_hump: code 0 to 31: largest excursion from the final value once the output, inside the 5 mV band, first turns back away from it | <= 2.5 mV (stretch <= 1.25 mV) | 0.503..0.719 | 0.478..0.675 | 0.494..0.674 | 0.535..0.805 | 0.532..0.798 |
+| settle_fall_hump: code 31 to 0: largest excursion from the final value once the output, inside the 5 mV band, first turns back away from it | <= 2.5 mV (stretch <= 1.25 mV) | 0.669..0.961 | 0.532..0.765 | 0.509..0.738 | 0.869..1.22 | 0.794..1.14 |
 | psrr_100khz: supply rejection at 100 kHz, worst of codes 0, 16, 31 and trims 0, 15 | >= 40 dB | 44.2 | 42.1 | 41.9 | 46.7 | 46.3 |
 | psrr_1mhz: supply rejection at 1 MHz, worst of codes 0, 16, 31 and trims 0, 15 | >= 30 dB | 22.9 | 21.3 | 20.9 | 24.7 | 24.4 |
 | psrr_10khz: printed: supply rejection at 10 kHz, worst of codes 0, 16, 31 and trims 0, 15 | printed dB | 55.4 | 52.8 | 53.0 | 56.7 | 54.8 |

@@ -113,8 +113,8 @@ Supply rejection at 1 MHz misses the project's 30 dB row (see "Dynamic behaviour
 | refamp_tail_headroom: reference amplifiers' tails VDS over vdsat, worst of both amplifiers and codes 0 and 31, trim 15 | >= 0 mV | 206 | - | 219 |
 | refamp_pair_headroom: reference amplifiers' input pairs VDS over vdsat, worst of both amplifiers and codes 0 and 31, trim 15 | >= 0 mV | 143 | - | 162 |
 | refamp_cascode_headroom: reference amplifiers' cascodes VDS over vdsat, worst of both amplifiers and codes 0 and 31, trim 15 | >= 0 mV | 243 | - | 264 |
-| settle_rise_hump: code 0 to 31: largest excursion from the final value after the output first enters the 5 mV band | <= 2.5 mV (stretch <= 1.25 mV) | 0.478 | 0.611 | 0.805 |
-| settle_fall_hump: code 31 to 0: largest excursion from the final value after the output first enters the 5 mV band | <= 2.5 mV (stretch <= 1.25 mV) | 0.509 | 0.815 | 1.22 |
+| settle_rise_hump: code 0 to 31: largest excursion from the final value once the output, inside the 5 mV band, first turns back away from it | <= 2.5 mV (stretch <= 1.25 mV) | 0.478 | 0.611 | 0.805 |
+| settle_fall_hump: code 31 to 0: largest excursion from the final value once the output, inside the 5 mV band, first turns back away from it | <= 2.5 mV (stretch <= 1.25 mV) | 0.509 | 0.815 | 1.22 |
 | psrr_100khz: supply rejection at 100 kHz, worst of codes 0, 16, 31 and trims 0, 15 | >= 40 dB | 41.9 | 44.2 | 46.7 |
 | psrr_1mhz: supply rejection at 1 MHz, worst of codes 0, 16, 31 and trims 0, 15 | >= 30 dB | 20.9 | 22.9 | 24.7 |
 | psrr_10khz: printed: supply rejection at 10 kHz, worst of codes 0, 16, 31 and trims 0, 15 | printed dB | 52.8 | 55.4 | 56.7 |
@@ -146,7 +146,7 @@ Not printed by these runs: settle6_rise, settle6_fall, dnl6_max, dnl6_min, inl6_
 
 On the tester, at 1.8 V and 27 C:
 
-1. Power up and wait at least 20 us before the first reading.
+1. Power up with vref at 0.9 V and wait at least 20 us before the first reading.
 2. For each trim code 0..15: write the trim code, wait at least 2 us, read the
    output at code 0 (V0) and at code 31 (V31).
 3. Run the trim tool on the readings (a header line, then trim,v0,v31 rows in any order):
@@ -178,7 +178,8 @@ the tt, ss and ff processes; readings taken 2 us after each write of a 0..15 swe
 within 0.055 mV of the settled ones and picked the same trim codes for 360, 400 and 440 mV.
 Hence the 2 us wait. After power-up, with 1 us and 10 us supply ramps at codes 0 and 31,
 trim 15, the output was within 5 mV of its level 7.3 to 11.9 us after the supply reached its
-value (ss_hot slowest); the 20 us wait is the specification's start-up limit.
+value, with vref held at 0.9 V from the start (ss_hot slowest); the 20 us wait is the
+specification's start-up limit.
 
 ![span against trim code](span.png)
 
